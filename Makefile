@@ -1,0 +1,35 @@
+# westfold-sar build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := tgate cdac comparator delay_gen
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf schematic
+# xschem needs a ~/.xschem folder and in-memory undo when several run at once.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# Synthesise the SAR logic
+LOGIC_RTL := rtl/sar_delay.sv rtl/sar_logic.sv
+HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+build/logic/sar_logic.gl.v: $(LOGIC_RTL) scripts/synth_logic.ys
+	@mkdir -p build/logic
+	ln -sf $(HD_LIBERTY) build/logic/hd_tt.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log scripts/synth_logic.ys
+
+# Convert the gates to a SPICE subcircuit
+build/logic/sar_logic.spice: build/logic/sar_logic.gl.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $@

@@ -1,0 +1,42 @@
+* ADC fixture
+
+.include /work/main/spice/westfold_sar.spice
+.param vref=1.2
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 20
+
+* inputs through 200 Ohm each
+rinput_p input_p vinp 200
+rinput_n input_n vinn 200
+
+* 1 MHz clock, 30% high, 1 ns edges
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 298n 1u)
+rclock clock_source clk 50
+rpowerdown pd_source pd 1k
+
+* trim at mid-range, code 16
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xadc vinp vinn vref clk pd trim4 trim3 trim2 trim1 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd vss westfold_sar
+
+* output loads
+cdout9 dout9 0 10f
+cdout8 dout8 0 10f
+cdout7 dout7 0 10f
+cdout6 dout6 0 10f
+cdout5 dout5 0 10f
+cdout4 dout4 0 10f
+cdout3 dout3 0 10f
+cdout2 dout2 0 10f
+cdout1 dout1 0 10f
+cdout0 dout0 0 10f
+cdone done 0 10f

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# Model against transistors on one segment
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import adc, netlist  # noqa: E402
+
+SEGMENT_LENGTH = 8
+LSB = 2.4 / 1024
+PERIOD = 1e-6
+FIRST_FALL = 0.3e-6
+BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
+SEQUENCE = ROOT / "tests/cases/agree_sequence.txt"
+
+GAIN_DECK = """* array gain at this corner
+.include "{header}"
+.include "{cells}"
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 20
+vinput input 0 0.9
+rinput input vin 200
+vtrack track 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vtrack_b track_b 0 pwl(0 0 50n 0 51n {vdd})
+vmove move 0 pwl(0 0 100n 0 101n {vdd})
+vlow low 0 0
+vhigh high 0 {vdd}
+xtgate_p vin top_p track track_b vdd vss tgate
+xtgate_n vin top_n track track_b vdd vss tgate
+xdac_p top_p vref vss move low low low low low low low low high high high high high high high high high low cdac
+xdac_n top_n vref vss low low low low low low low low low high high high high high high high high high low cdac
+xcomparator top_p top_n low low low low high low low low low outp outn valid vdd vdd vss comparator
+coutp outp 0 20f
+coutn outn 0 20f
+cvalid valid 0 40f
+.control
+tran 1n 200n
+meas tran before find v(top_p) at=95n
+meas tran after find v(top_p) at=195n
+let step_v = before - after
+print step_v
+.endc
+.end
+"""
+
+ADC_DECK = """* westfold-sar agreement segment {segment}
+.include "{header}"
+.include "{cells}"
+.include "{fixture}"
+.param vcm=0.9
+vinput_p input_p 0 pwl({positive})
+vinput_n input_n 0 pwl({negative})
+vpowerdown pd_source 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+save {bits}
+tran 2n {stop}
+wrdata agree.txt {bits}
+.endc
+.end
+"""
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"agree: running {path.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or errors:
+        raise measure.MeasureError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    return done.stdout
+
+
+def printed(text, name):
+    for line in text.split("\n"):
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
+            return float(words[2])
+    raise measure.MeasureError(f"ngspice printed no {name}")
+
+
+def segment_inputs(segment):
+    values = np.loadtxt(SEQUENCE, comments="#")
+    if values.ndim != 1 or values.size != 4 * SEGMENT_LENGTH:
+        raise measure.MeasureError(f"{SEQUENCE.name} must hold {4 * SEGMENT_LENGTH} inputs")
+    if not 0 <= segment < 4:
+        raise measure.MeasureError(f"segment {segment} is not 0 to 3")
+    return values[segment * SEGMENT_LENGTH:(segment + 1) * SEGMENT_LENGTH]
+
+
+def staircase(values, sign, vcm=0.9):
+    """PWL points that hold each input through its tracking phase and step while the ADC converts."""
+    points = [(0.0, vcm + sign * values[0] / 2)]
+    for index in range(1, len(values)):
+        change = FIRST_FALL + (index - 0.5) * PERIOD
+        points += [(change, vcm + sign * values[index - 1] / 2), (change + 1e-9, vcm + sign * values[index] / 2)]
+    return " ".join(f"{time:.4e} {level:.6f}" for time, level in points)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    segment = int(os.environ.get("SIGNOFF_SEGMENT", "0"))
+    inputs = segment_inputs(segment)
+
+    # Measure the array's gain in a block run
+    text = run(GAIN_DECK.format(header=header, cells=cells, vdd=vdd, vref=vref), folder, "gain")
+    step = printed(text, "step_v")
+    groups, _ = netlist.array_groups(Path(cells).read_text(), corner_cap=os.environ.get("SIGNOFF_CAP", "nom"))
+    array = sum(groups.values())
+    parasitic = groups["sw_a1"] * vref / step - array
+    print(f"array_ff = {array * 1e15:.1f}")
+    print(f"top_parasitic_ff = {parasitic * 1e15:.1f}")
+    if not 0 <= parasitic < 0.5 * array:
+        raise measure.MeasureError(f"the gain run gives a top-plate parasitic of {parasitic * 1e15:.1f} fF, which is no parasitic")
+    side = netlist.side_from_groups(groups, parasitic)
+
+    # Convert the segment on transistors
+    deck = ADC_DECK.format(segment=segment, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",
+                           positive=staircase(inputs, 1), negative=staircase(inputs, -1),
+                           bits=" ".join(BITS), stop=f"{FIRST_FALL + (SEGMENT_LENGTH + 0.05) * PERIOD:.4e}")
+    run(deck, folder, "adc")
+    time, bits = measure.read_wrdata(folder / "agree.txt", BITS)
+    instants = [FIRST_FALL + (index + 0.8) * PERIOD for index in range(SEGMENT_LENGTH)]
+    transistor = np.array(measure.codes_at(time, bits, instants, vdd / 2))
+
+    # Convert the same inputs in the noiseless model
+    modelled = adc.convert_all(inputs, side, side, vref)
+    for index, (value, ours, theirs) in enumerate(zip(inputs, transistor, modelled)):
+        print(f"sample{index}: input {value * 1e3:9.3f} mV, transistors {ours:4d}, model {theirs:4d}")
+    print(f"rms_lsb = {float(np.sqrt(np.mean((transistor - modelled) ** 2))):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, netlist.NetlistError) as error:
+        sys.exit(f"agree: {error}")

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# Energy bench figures
+
+import os
+import sys
+
+import measure
+
+# Request windows, inputs and the name each is reported under
+DECISIONS = [
+    (10e-9, 30e-9, 0.1, "100mv"),
+    (30e-9, 100e-9, 0.0005, "0p5mv"),
+    (100e-9, 170e-9, 0.02, "20mv"),
+    (170e-9, 240e-9, 0.04, "40mv"),
+    (240e-9, 310e-9, 0.07, "70mv"),
+    (310e-9, 380e-9, -0.07, "minus70mv"),
+]
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = ["v(start)", "v(valid)", "v(outp)", "v(outn)", "v(ln_en)", "v(trig)", "i(vfia)"]
+    time, (start, valid, outp, outn, ln_en, trig, fia) = measure.read_wrdata(os.path.join(folder, "energy.txt"), names)
+    half = vdd / 2
+
+    energies = {}
+    for begin, end, volts, name in DECISIONS:
+        rise = measure.crossing(time, start, half, begin)
+        decided = measure.crossing(time, valid, half, rise)
+        mode_switch = measure.crossing(time, ln_en, half, rise)
+        sign = 1 if volts > 0 else -1
+        correct = (outp if sign > 0 else outn)[time.searchsorted(decided + 0.5e-9)] > half
+        energies[name] = measure.energy(time, fia, vdd, begin, end)
+        print(f"decision_ns_{name} = {(decided - rise) * 1e9:.3f}")
+        print(f"self_fired_{name} = {int(decided < mode_switch)}")
+        print(f"correct_{name} = {int(correct)}")
+        print(f"energy_fj_{name} = {energies[name] * 1e15:.2f}")
+
+    print(f"ratio = {measure.energy_ratio(energies['100mv'], energies['0p5mv']):.4f}")
+    rise = measure.crossing(time, start, half, DECISIONS[1][0])
+    print(f"decision_ns = {(measure.crossing(time, valid, half, rise) - rise) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[-1]))
+    except measure.MeasureError as error:
+        sys.exit(f"energy: {error}")

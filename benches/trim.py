@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# Trim search and offsets
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import noise_post
+from session import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+DECISIONS = 32
+REQUEST_PERIOD = 60e-9
+SAMPLE_END = 100e-9
+TRIM_TEMP = 27
+SEARCH_SPAN = 0.04
+BISECTIONS = 10
+TRIGGER_SPAN = 0.1
+TRIGGER_BISECTIONS = 8
+
+FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
+.include "{header}"
+.include "{cells}"
+.param test_offset=0 test_sigma=0 lp_level=0
+.param trim_bit4=1 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference vref_source 0 {vref}
+rreference vref_source vref 20
+vinput input 0 0.9
+rinput_p input vin_p 200
+rinput_n input vin_n 200
+vtrack track 0 pwl(0 {vdd} {sample_end} {vdd} {sample_end_edge} 0)
+vtrack_b track_b 0 pwl(0 0 {sample_end} 0 {sample_end_edge} {vdd})
+vlow low 0 0
+vhigh high 0 {vdd}
+xtgate_p vin_p top_p track track_b vdd vss tgate
+xtgate_n vin_n top_n track track_b vdd vss tgate
+xdac_p top_p vref vss low low low low low low low low low high high high high high high high high high low cdac
+xdac_n top_n vref vss low low low low low low low low low high high high high high high high high high low cdac
+
+* test input in series with the comparator: a DC offset plus a seeded dither, one value per decision,
+* changing 5 ns before each request
+vtest cmp_p top_p dc 0 trrandom(2 {period} {dither_delay} {{test_sigma}} {{test_offset}})
+
+* decision requests; start drops once valid rises, as the logic does
+vrequest request 0 pulse(0 {vdd} {first_request} 1n 1n {request_high} {period})
+xdecided valid vdd_hi request vss vss vdd vdd decided sky130_fd_sc_hd__dfrtp_1
+xstart decided request vss vss vdd vdd start sky130_fd_sc_hd__and2b_1
+rtie vdd vdd_hi 1k
+vlp lp_en 0 {{lp_level * vdd}}
+vpowerdown pd 0 0
+vtrim4 trim4 0 {{trim_bit4 * vdd}}
+vtrim3 trim3 0 {{trim_bit3 * vdd}}
+vtrim2 trim2 0 {{trim_bit2 * vdd}}
+vtrim1 trim1 0 {{trim_bit1 * vdd}}
+vtrim0 trim0 0 {{trim_bit0 * vdd}}
+xcomparator cmp_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd vdd vss comparator
+xdelay start pd ln_en trig vdd vss delay_gen
+coutp outp 0 20f
+coutn outn 0 20f
+cvalid valid 0 40f
+.end
+"""
+
+
+class FrontEnd:
+    def __init__(self, folder, header, cells, vdd, vref):
+        self.folder, self.vdd = Path(folder), vdd
+        deck = self.folder / "front_end.sp"
+        deck.write_text(FRONT_END.format(header=header, cells=cells, vdd=vdd, vref=vref, sample_end=SAMPLE_END,
+                                         sample_end_edge=SAMPLE_END + 1e-9, period=REQUEST_PERIOD,
+                                         first_request=SAMPLE_END + 10e-9, dither_delay=(SAMPLE_END + 5e-9) % REQUEST_PERIOD,
+                                         request_high=REQUEST_PERIOD * 0.75))
+        self.session = Session(deck.name, self.folder, "front_end.log")
+        self.session.command("set wr_singlescale\nset wr_vecnames")
+
+    def set(self, **values):
+        self.session.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
+
+    def set_code(self, code):
+        self.set(**{f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)})
+
+    def decide(self, requests):
+        """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
+        stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
+        self.session.command(f"tran 1n {stop:.4e}\nwrdata decisions.txt v(outp) v(valid) v(ln_en)")
+        time, (outp, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(valid)", "v(ln_en)"])
+        half, found = self.vdd / 2, []
+        for index in range(requests):
+            begin = SAMPLE_END + 10e-9 + index * REQUEST_PERIOD
+            decided = measure.crossing(time, valid, half, begin)
+            if decided > begin + REQUEST_PERIOD:
+                raise measure.MeasureError(f"decision {index + 1} took longer than its request")
+            try:
+                switched = measure.crossing(time, ln_en, half, begin)
+            except measure.MeasureError:
+                switched = np.inf
+            level = float(np.interp(decided + 0.3e-9, time, outp))
+            found.append((level > half, decided < min(switched, begin + REQUEST_PERIOD)))
+        return found
+
+    def share(self, code, sigma):
+        self.set_code(code)
+        self.set(test_sigma=sigma, test_offset=0, lp_level=0)
+        ones = sum(high for high, _ in self.decide(DECISIONS))
+        print(f"trim: code {code:2d} gives {ones:2d} ones in {DECISIONS}", flush=True)
+        return ones / DECISIONS
+
+    def offset_ln(self):
+        """Input at which a forced low-noise decision flips, noiseless."""
+        low, high = -SEARCH_SPAN, SEARCH_SPAN
+        self.set(test_sigma=0, lp_level=0)
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            self.set(test_offset=middle)
+            if self.decide(1)[0][0]:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    def trigger_level(self, sign):
+        """Smallest input of one sign that fires the latch by itself in low-power mode."""
+        low, high = 0.0, TRIGGER_SPAN
+        self.set(test_sigma=0, lp_level=1)
+        self.set(test_offset=sign * high)
+        if not self.decide(1)[0][1]:
+            raise measure.MeasureError(f"the latch does not fire by itself at {sign * TRIGGER_SPAN * 1e3:+.0f} mV")
+        for _ in range(TRIGGER_BISECTIONS):
+            middle = (low + high) / 2
+            self.set(test_offset=sign * middle)
+            if self.decide(1)[0][1]:
+                high = middle
+            else:
+                low = middle
+        return sign * (low + high) / 2
+
+    def offset_lp(self):
+        positive, negative = self.trigger_level(1), self.trigger_level(-1)
+        print(f"trim: self-trigger levels {positive * 1e3:+.2f} mV and {negative * 1e3:+.2f} mV", flush=True)
+        return (positive + negative) / 2
+
+    def close(self):
+        self.session.close()
+
+
+def search(front_end, sigma):
+    """Code nearest one half of ones, by bisection over the monotonic share and a look at its neighbours."""
+    shares = {code: front_end.share(code, sigma) for code in (0, 31)}
+    if (shares[0] - 0.5) * (shares[31] - 0.5) > 0:
+        raise measure.MeasureError(f"no code crosses one half: {shares[0]:.2f} at code 0, {shares[31]:.2f} at code 31")
+    rising = shares[31] > shares[0]
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        shares[middle] = front_end.share(middle, sigma)
+        if (shares[middle] > 0.5) == rising:
+            high = middle
+        else:
+            low = middle
+    for code in (low - 1, high + 1):
+        if 0 <= code <= 31 and code not in shares:
+            shares[code] = front_end.share(code, sigma)
+    return measure.pick_trim(shares), shares
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # Size the dither from .noise at the trim temperature
+    sigma = noise_post.estimate(folder, header, cells, TRIM_TEMP)
+    print(f"trim: dither {sigma * 1e3:.3f} mV rms from .noise at {TRIM_TEMP} C", flush=True)
+
+    front_end = FrontEnd(folder, header, cells, vdd, vref)
+    try:
+        # Search the code at 27 C as a tester would
+        front_end.session.command(f"option temp={TRIM_TEMP}")
+        code, shares = search(front_end, sigma)
+        print(f"trim_code = {code}")
+
+        # Measure both modes at the corner's temperature, untrimmed and trimmed
+        front_end.session.command(f"option temp={temp:g}")
+        front_end.set_code(16)
+        before_ln, before_lp = front_end.offset_ln(), front_end.offset_lp()
+        front_end.set_code(code)
+        after_ln, after_lp = front_end.offset_ln(), front_end.offset_lp()
+    finally:
+        front_end.close()
+
+    print(f"ln_before_mv = {abs(before_ln) * 1e3:.3f}")
+    print(f"lp_before_mv = {abs(before_lp) * 1e3:.3f}")
+    print(f"ln_after_mv = {abs(after_ln) * 1e3:.3f}")
+    print(f"lp_after_mv = {abs(after_lp) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, subprocess.SubprocessError) as error:
+        sys.exit(f"trim: {error}")

@@ -4,11 +4,31 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/adc.toml
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists logic typical test signoff clean
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: build/logic/sar_logic.spice
+
+# Convert a sine at the typical corner and print the codes and figures
+typical: all
+	signoff sim $(CONFIG) convert --corner typical
+
+# Run the measurement, model and logic tests
+test: all
+	python3 -m pytest -q tests
+	bash tests/logic/run_logic.sh
+
+# Run the whole sign-off
+signoff: all
+	signoff run $(CONFIG)
+
+# Regenerate the comparator schematic from its device list
+xschem/comparator.sch: scripts/comparator_schematic.py
+	python3 $< $@
 
 # Netlist one leaf schematic
 # xschem needs a ~/.xschem folder and in-memory undo when several run at once.

@@ -1,6 +1,6 @@
 * ADC fixture
 
-.include /work/main/spice/westfold_sar.spice
+.include spice/westfold_sar.spice
 .param vref=1.2
 
 * supplies
@@ -13,8 +13,8 @@ rreference vref_source vref 20
 rinput_p input_p vinp 200
 rinput_n input_n vinn 200
 
-* 1 MHz clock, 30% high, 1 ns edges
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 298n 1u)
+* 1 MHz clock, 30% high, 1 ns edges; high at the operating point, so every flip-flop starts in reset
+vclock clock_source 0 pulse({vdd} 0 299n 1n 1n 699n 1u)
 rclock clock_source clk 50
 rpowerdown pd_source pd 1k
 

@@ -65,7 +65,7 @@ vpowerdown pd_source 0 0
 set wr_singlescale
 set wr_vecnames
 save {bits}
-tran 2n {stop}
+tran 0.5n {stop}
 wrdata agree.txt {bits}
 .endc
 .end
@@ -114,7 +114,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.2"))
-    segment = int(os.environ.get("SIGNOFF_SEGMENT", "0"))
+    segment = float(os.environ.get("SIGNOFF_SEGMENT", "0"))
+    if segment != int(segment):
+        raise measure.MeasureError(f"segment {segment} is no whole number")
+    segment = int(segment)
     inputs = segment_inputs(segment)
 
     # Measure the array's gain in a block run

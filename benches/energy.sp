@@ -47,7 +47,7 @@ cvalid valid 0 40f
 set wr_singlescale
 set wr_vecnames
 save v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
-tran 1n 380n
+tran 0.2n 380n
 wrdata energy.txt v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
 .endc
 

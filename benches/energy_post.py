@@ -17,6 +17,15 @@ DECISIONS = [
 ]
 
 
+def first_rise(time, signal, level, begin, end):
+    """Crossing time within a window, or infinity where the signal stays low there."""
+    try:
+        found = measure.crossing(time, signal, level, begin)
+    except measure.MeasureError:
+        return float("inf")
+    return found if found < end else float("inf")
+
+
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     names = ["v(start)", "v(valid)", "v(outp)", "v(outn)", "v(ln_en)", "v(trig)", "i(vfia)"]
@@ -27,9 +36,10 @@ def main(folder):
     for begin, end, volts, name in DECISIONS:
         rise = measure.crossing(time, start, half, begin)
         decided = measure.crossing(time, valid, half, rise)
-        mode_switch = measure.crossing(time, ln_en, half, rise)
-        sign = 1 if volts > 0 else -1
-        correct = (outp if sign > 0 else outn)[time.searchsorted(decided + 0.5e-9)] > half
+        mode_switch = first_rise(time, ln_en, half, rise, end)
+        # Read the sign as valid rises, because start drops and the comparator resets soon after
+        at = time.searchsorted(decided)
+        correct = (outp[at] > outn[at]) == (volts > 0)
         energies[name] = measure.energy(time, fia, vdd, begin, end)
         print(f"decision_ns_{name} = {(decided - rise) * 1e9:.3f}")
         print(f"self_fired_{name} = {int(decided < mode_switch)}")

@@ -127,17 +127,25 @@ def integrated_noise(frequency, density, integration_time):
 # Trim choice
 
 def pick_trim(shares):
-    """Code whose share of ones lies nearest one half; the shares must cross one half between two codes."""
+    """Code nearest one half of ones among the two codes on either side of the crossing.
+
+    With little dither the shares are 0 or 1 and both neighbours lie one half away; the one at or
+    above one half is taken then.
+    """
     if not shares:
         raise MeasureError("pick_trim: no trial codes")
     codes = sorted(shares)
     values = _finite("pick_trim shares", [shares[code] for code in codes])
     if np.any((values < 0) | (values > 1)):
         raise MeasureError("pick_trim: a share of ones lies outside 0 to 1")
-    if not (values.min() <= 0.5 <= values.max()):
-        raise MeasureError(f"pick_trim: no code crosses one half (shares {values.min():.3f} to {values.max():.3f})")
-    best = int(np.argmin(np.abs(values - 0.5)))
-    return codes[best]
+    for index in range(len(codes) - 1):
+        low, high = values[index] - 0.5, values[index + 1] - 0.5
+        if low == 0 or low * high < 0:
+            pair = [(abs(low), -values[index], codes[index]), (abs(high), -values[index + 1], codes[index + 1])]
+            return min(pair)[2]
+    if values[-1] == 0.5:
+        return codes[-1]
+    raise MeasureError(f"pick_trim: no code crosses one half (shares {values.min():.3f} to {values.max():.3f})")
 
 
 # Waveform files

@@ -19,8 +19,8 @@ SAMPLE_END = 100e-9
 TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
 BISECTIONS = 10
-TRIGGER_SPAN = 0.1
-TRIGGER_BISECTIONS = 8
+TRIGGER_SPAN = 0.3
+TRIGGER_BISECTIONS = 9
 
 FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
 .include "{header}"
@@ -70,7 +70,7 @@ cvalid valid 0 40f
 
 class FrontEnd:
     def __init__(self, folder, header, cells, vdd, vref):
-        self.folder, self.vdd = Path(folder), vdd
+        self.folder, self.vdd, self.temp = Path(folder), vdd, None
         deck = self.folder / "front_end.sp"
         deck.write_text(FRONT_END.format(header=header, cells=cells, vdd=vdd, vref=vref, sample_end=SAMPLE_END,
                                          sample_end_edge=SAMPLE_END + 1e-9, period=REQUEST_PERIOD,
@@ -80,7 +80,13 @@ class FrontEnd:
         self.session.command("set wr_singlescale\nset wr_vecnames")
 
     def set(self, **values):
-        self.session.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset")
+        # reset restores the header's temperature, so the one in use is set again after it
+        self.session.command("\n".join(f"alterparam {name}={value}" for name, value in values.items()) + "\nreset"
+                             + (f"\noption temp={self.temp:g}" if self.temp is not None else ""))
+
+    def set_temp(self, temp):
+        self.temp = temp
+        self.session.command(f"option temp={temp:g}")
 
     def set_code(self, code):
         self.set(**{f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)})
@@ -88,8 +94,8 @@ class FrontEnd:
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
-        self.session.command(f"tran 1n {stop:.4e}\nwrdata decisions.txt v(outp) v(valid) v(ln_en)")
-        time, (outp, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(valid)", "v(ln_en)"])
+        self.session.command(f"tran 0.2n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
+        time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
         half, found = self.vdd / 2, []
         for index in range(requests):
             begin = SAMPLE_END + 10e-9 + index * REQUEST_PERIOD
@@ -100,8 +106,9 @@ class FrontEnd:
                 switched = measure.crossing(time, ln_en, half, begin)
             except measure.MeasureError:
                 switched = np.inf
-            level = float(np.interp(decided + 0.3e-9, time, outp))
-            found.append((level > half, decided < min(switched, begin + REQUEST_PERIOD)))
+            # Read the sign as valid rises, because start drops and the comparator resets soon after
+            higher = np.interp(decided, time, outp) > np.interp(decided, time, outn)
+            found.append((bool(higher), decided < min(switched, begin + REQUEST_PERIOD)))
         return found
 
     def share(self, code, sigma):
@@ -182,12 +189,12 @@ def main():
     front_end = FrontEnd(folder, header, cells, vdd, vref)
     try:
         # Search the code at 27 C as a tester would
-        front_end.session.command(f"option temp={TRIM_TEMP}")
+        front_end.set_temp(TRIM_TEMP)
         code, shares = search(front_end, sigma)
         print(f"trim_code = {code}")
 
         # Measure both modes at the corner's temperature, untrimmed and trimmed
-        front_end.session.command(f"option temp={temp:g}")
+        front_end.set_temp(temp)
         front_end.set_code(16)
         before_ln, before_lp = front_end.offset_ln(), front_end.offset_lp()
         front_end.set_code(code)

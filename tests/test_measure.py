@@ -152,6 +152,12 @@ def test_pick_trim_nearest_half_both_sides():
     assert measure.pick_trim({14: 0.2, 15: 0.41, 16: 0.53, 17: 0.9}) == 16
 
 
+def test_pick_trim_sharp_crossing_takes_the_neighbours():
+    assert measure.pick_trim({0: 0.0, 31: 1.0, 15: 0.0, 23: 0.0, 27: 0.0, 29: 1.0, 28: 0.0, 30: 1.0}) == 29
+    assert measure.pick_trim({0: 1.0, 31: 0.0, 15: 1.0, 23: 1.0, 27: 1.0, 29: 0.0, 28: 1.0, 30: 0.0}) == 28
+    assert measure.pick_trim({0: 0.0, 8: 0.1, 9: 0.5, 31: 1.0}) == 9
+
+
 def test_pick_trim_fails_without_crossing():
     with pytest.raises(MeasureError):
         measure.pick_trim({0: 0.0, 16: 0.1, 31: 0.3})
@@ -159,3 +165,46 @@ def test_pick_trim_fails_without_crossing():
         measure.pick_trim({})
     with pytest.raises(MeasureError):
         measure.pick_trim({3: 1.4, 4: 0.2})
+
+
+# Waveform files and code reading
+
+def test_read_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) i(vs)\n 0 0.1 -1e-6\n 1e-9 0.2 -2e-6\n")
+    time, (current, voltage) = measure.read_wrdata(path, ["i(vs)", "v(a)"])
+    assert list(time) == [0, 1e-9]
+    assert list(voltage) == [0.1, 0.2]
+    assert list(current) == [-1e-6, -2e-6]
+
+
+@pytest.mark.parametrize("text", ["", "v(a) time\n0 1\n1 2\n", " time v(a)\n0 1\n1 x\n", " time v(a)\n0 1\n", " time v(a)\n0 1\n1 2 3\n"])
+def test_read_wrdata_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_rejects_missing_file_and_vector(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n0 1\n1 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(b)"])
+
+
+def test_codes_at_reads_bits_most_significant_first():
+    time = np.array([0.0, 1.0, 2.0])
+    high, low = np.full(3, 1.8), np.zeros(3)
+    assert measure.codes_at(time, [high, low, high], [0.5, 1.5], 0.9) == [5, 5]
+    assert measure.codes_at(time, [low, high, high], [1.0], 0.9) == [3]
+
+
+def test_codes_at_rejects_undecided_bit_and_outside_instant():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.codes_at(time, [np.array([0.9, 0.9])], [0.5], 0.9)
+    with pytest.raises(MeasureError):
+        measure.codes_at(time, [np.zeros(2)], [2.0], 0.9)

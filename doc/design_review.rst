@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work against the requirements alone. Each row gives the failing
+case that was shown, its severity, the fix taken into the plan (or the reason for none), and the test or
+run that covers it. "Run" means the bench named has been run on the schematic at the corner given;
+"not run" means the check exists only as a bench or a row so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim's weight follows the FIA's I/gm over temperature, and a sign-only search leaves a whole
+       step, so the largest of 16 trimmed offsets reaches 2.2 to 3 mV at 70 C.
+     - serious
+     - Untrimmed sigma 3 mV, step 1.0 mV or less, range at least +/-15 mV, search dithered with the
+       comparator's own noise, code nearest one half of ones.
+     - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench). Trim weight over temperature run on the
+       comparator at typical: 1.226, 1.176 and 1.115 mV a code at 0, 27 and 70 C, within 10%.
+   * - R2
+     - A low-power offset above the trigger level makes zero-residue decisions fire wrongly in
+       decisions without redundancy, and the shorted-input trim search runs to a rail.
+     - serious
+     - Self-trigger only in decisions 1 to 5 (lp_en), trim search with the self-trigger off, trigger
+       level 25 to 60 mV at every corner, trim script fails when no code crosses one half.
+     - Row offset_lp_trimmed; the energy bench prints self-firing at 20, 40 and 70 mV; unit test of the
+       trim choice without a crossing. Trigger level at the slow corner is above 60 mV (see the
+       comparator note).
+   * - R3
+     - A floating reservoir rejects common-mode current, so a load-imbalance trim has almost no effect.
+     - serious
+     - Trim units held at vss in reset and joined to an FIA output at ln_en, so each code injects a
+       defined differential charge.
+     - Comparator trim sweep at typical: offset against code is monotonic, 1.0 mV a code, +16.0 to
+       -15.1 mV over codes 0 to 31.
+   * - R4
+     - At the slow corner a short start pulse of a low-power decision reaches trig early in the next
+       decision when both edges are starved.
+     - serious
+     - Only the rising start edge is starved; the falling edge resets every stage through unstarved
+       devices.
+     - Energy bench (100 mV then 0.5 mV back to back) at every corner, rows energy_ratio and
+       decision_time; delay generator bench with a 3 ns pulse, run at typical, slow and fast.
+   * - R5
+     - At the slow corner both standard tgate devices sit below threshold near 0.9 V, and the spread of
+       on-resistance over the swing costs ENOB.
+     - serious
+     - nfet_01v8_lvt in the tgate, on-resistance spread at most 0.6 kOhm at the slow corner.
+     - Row function at the slow corner; tgate sweep at slow gives a spread of 2.9 kOhm, not met (see the
+       tgate note).
+   * - R6
+     - The kit's edge term makes a 1.5 um unit 5.45 fF, so loads were 51% above plan and Cp over 12% of
+       Ct clips the sine.
+     - moderate
+     - Unit of 1.35 um (4.5, 5.7, 3.5 fF), Cp under 5% of Ct, full scale 2.4·(Ct+Cp)/Ct.
+     - Convert bench at every corner; the agreement bench reads Ct from the netlist and measures Cp in a
+       block run at its corner.
+   * - R7
+     - In power-down at the fast corner an open bias leaves starved stages floating and a gate at
+       mid-rail.
+     - moderate
+     - pd ties the bias gate to vss, opens the resistor and holds the chain in reset.
+     - Row powerdown_current; delay generator bench in pd at fast.
+   * - R8
+     - vdd_fia was a separate pin left out of the power figures.
+     - minor
+     - vdd_fia is the comparator's own pin, tied to vdd inside westfold_sar.
+     - Rows power and powerdown_current.
+   * - R9
+     - Zero input lies on the 511/512 transition, so a trim that accepts 512 can leave 2.34 mV.
+     - moderate
+     - Mid-rise transfer, trim aims at the transition, wake input at a code centre.
+     - Model unit tests (mid-rise transfer), trim choice unit test, wake bench at the centre of code 600.
+   * - R10
+     - A low-power cycle carries the same overhead as a low-noise one; the worst conversion is 545 ns.
+     - minor
+     - Timing budget restated, inside 700 ns of clk low.
+     - Convert bench at the slow corner.
+   * - R11
+     - A trim search by whole-ADC conversions adds about 190 CPU-minutes.
+     - moderate
+     - Trim search on the front end in one ngspice process; faults aimed at short rows.
+     - CI wall time in the README.
+   * - S1
+     - The trim's input-referred weight also follows the supply, through the reservoir's swing, and the
+       trim is set at 1.8 V only; a weight 40% higher at 1.62 V would break the 2 mV budget.
+     - serious
+     - None needed so far: the trim units are charged by the FIA outputs, whose common mode follows the
+       supply, so the weight moves less than the case assumed.
+     - Comparator trim sweep at typical process and 27 C: 1.355, 1.176 and 1.021 mV a code at 1.62, 1.8
+       and 1.98 V (+15%, -13%). Half a step plus 15% of a 6.3 mV correction is 1.5 mV, inside 2 mV.

@@ -1,74 +1,46 @@
 # Comparator
 
-The comparator is a floating-inverter amplifier (FIA) followed by a latch that detects the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Section II. A large input is meant to fire the latch by itself in low-power mode. A small one runs on into low-noise mode and is decided by trig.
+The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch whose cross-connected input devices detect the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode and is decided by trig.
 
-This is a first schematic cut. The low-noise path decides, but the self-trigger fires too late and a systematic offset of about 20 to 30 mV is present at code 16 (see Results).
+The schematic xschem/comparator.sch is written by scripts/comparator_schematic.py from its device list, which carries the reason for each size. Edit the list and run `make xschem/comparator.sch`.
 
 ## Operation
 
-While start is low, every reservoir plate is recharged (top plates to vdd_fia, bottom plates to vss), the FIA outputs fa and fb are reset to vss, and a helper capacitor on each side is charged to vdd_fia. The latch nodes are precharged and the latch tail is cut by a start-gated device, so the outputs and valid are low and no static path exists.
+While start is low, Cr1 and Cr2 are charged across vdd_fia and vss and disconnected from the FIA, the outputs fa and fb are held at vss, their helper capacitors are charged to vdd_fia, the trim units are held at vss and the latch nodes are precharged high. No static path exists.
 
-When start rises, the helper joins its output through a transmission gate, so both outputs share charge to mid-supply. The inverters' sources (head and tail) then connect to the low-power reservoir Cr1. Cr1 is made of the floating trim capacitors themselves. When ln_en rises, Cr1 leaves head and tail and the low-noise reservoir Cr2 (freshly charged) takes its place. At the same time each trim capacitor is placed across the outputs, with its polarity set by its bit. Each capacitor carries the voltage the reservoir had left at ln_en, so its differential charge follows the reservoir and not a fixed reference. A fixed unit of the opposite polarity puts code 16 in the middle (net charge is proportional to 2 code - 32). The trim capacitors also act as the low-noise load Cp2.
+When start rises, each output joins its helper and the pair shares charge to about 0.8 V, and Cr1 is switched across the inverters (low-power mode, load Cp1). Each latch node has an nfet_01v8_lvt device with its gate on one FIA output and its source on the other. When the amplified difference passes its threshold, that device pulls its latch node down, the NAND of the latch nodes asserts, and with lp_en high the latch tail turns on. As soon as either output rises, run falls and disconnects both reservoirs, so a large input costs only Cr1's charge.
 
-The latch has a forced input pair (gates on fa and fb, sources on the latch tail) and a pair of lvt noise-critical-moment devices, each with its gate on one FIA output and its source on the other. When the FIA's differential output exceeds their threshold, one latch node falls. A skewed NAND detects it, and with lp_en high it turns on the latch tail. trig turns on the tail in every case. The quench signal (start and not valid) disconnects both reservoirs as soon as valid rises.
+When ln_en rises first, Cr2 (freshly charged) joins Cr1, the low-noise loads Cp2 join the outputs (again a vss half with a vdd_fia half), and the five trim groups and one fixed unit join the outputs. A unit of a high bit joins fa, a unit of a low bit joins fb, and the fixed unit always joins fb, so the net charge is proportional to code minus 16. trig then turns on the latch tail. The forced pair sits under the cross-coupled nmos, so the latch current passes through the devices that the FIA drives.
 
-## Ports
-
-| Port | Direction | Function |
+| Device group | Size | Reason |
 | --- | --- | --- |
-| inp, inn | input | array top plates |
-| start | input | low resets, rising starts the low-power integration |
-| lp_en | input | enables the self-trigger |
-| ln_en | input | switches to low-noise mode and applies the trim |
-| trig | input | forces the latch |
-| trim4..trim0 | input | offset binary trim, 16 in the middle |
-| outp, outn | output | decision, both low in reset |
-| valid | output | outp or outn, buffered for 60 fF |
-| vdd_fia | supply | reservoirs, helper capacitors and trim recharge |
-| vdd, vss | supply | latch, logic, buffers |
-
-## Sizes
-
-| Device | Size | Reason |
-| --- | --- | --- |
-| FIA pmos | pfet_01v8, 8/0.15 | sky130 pfet at L = 0.5 has about 1 V threshold and starved the FIA (see Failures) |
-| FIA nmos | nfet_01v8_lvt, 4/0.25 | headroom, so the reservoir can swing at 1.62 V |
-| Cr2 | cap_mim_m3_1, 12 x 12 | about 300 fF of low-noise charge |
-| Trim unit (Cr1) | cap_mim_m3_1, 1 x 1, MF 1 to 16 and a fixed unit | 2.8 fF, the smallest drawn MIM; 32 units form Cr1 (about 90 fF) |
-| Helper Cp1b | cap_mim_m3_1, 3.5 x 3.5 | equals the parasitic load of fa (about 27 fF), so sharing gives mid-supply |
-| Forced latch pair | nfet_01v8, 2/0.3 | latch offset divided by the FIA gain |
-| Noise-critical-moment pair | nfet_01v8_lvt, 4/0.15 | low threshold, detects the FIA differential output |
+| FIA pmos, nmos | 4/0.15 pfet, 2/0.25 lvt nfet | low-power gain against about 25 fF of input load; lvt for headroom at 1.62 V |
+| Cr1, Cr2 | 12 and 13.5 um MIM (about 300 and 370 fF) | Cr1 sets the self-trigger level; Cr2 sets the trim step and the noise |
+| Cp1, helper | 1 um and 2.2 um MIM | minimum load for low-power gain; helper sized to the node's parasitics for a mid-supply reset |
+| Cp2, helper | 5 um and 5.5 um MIM | keeps the outputs in range until trig |
+| trim units | 1 um MIM (2.6 fF), binary 1 to 16, plus one fixed | 1.0 mV a code at typical |
+| noise-critical-moment devices | 2/0.15 lvt nfet | lowest threshold the kit offers |
+| forced pair | 2/0.15 lvt nfet | drive at the slow corner |
 
 ## Results
 
-Every figure is from benches/blocks/comparator_tb.sp at typical (tt, 1.8 V, 27 C, T1 = 6 ns, T2 = 16 ns, code 16), with the schematic netlist. Times are from the start edge, and energy is the vdd_fia charge of one 40 ns decision cycle (including the recharge) times the supply.
+All figures are from the schematic netlist (no layout yet). The block runs used the testbenches in /work/runs, which drive ln_en and trig from sources at the delay generator's measured times; the sign-off benches energy and noise use the delay generator itself.
 
-| Input | lp_en | Decision (ns) | outp | FIA energy (pJ) |
+| Figure | Typical | Slow | Fast | Run |
 | --- | --- | --- | --- | --- |
-| +100 mV | high | 7.49 | high | 0.357 |
-| -100 mV | high | 8.91 | low | 0.519 |
-| +0.5 mV | low | 17.24 | low (wrong) | 0.680 |
-| -0.5 mV | low | 17.24 | low | 0.683 |
-| +10 mV | high | 17.26 | low (wrong) | 0.679 |
-| +20 mV | high | 17.26 | low (wrong) | 0.674 |
-| +30 mV | high | 17.17 | high | 0.670 |
-| +40 mV | high | 17.17 | high | 0.667 |
-| +60 mV | high | 17.14 | high | 0.653 |
-
-The energy ratio (100 mV over 0.5 mV) is 0.525 against a limit of 0.45. No input self-fires before ln_en (6 ns), so the self-trigger level is above 100 mV. The 100 mV decisions fire on the detector shortly after ln_en, and the smaller inputs wait for trig.
-
-## Failures and fixes
-
-| Symptom | Cause | Fix |
-| --- | --- | --- |
-| Latch held after start fell | the detector kept the tail on with lp_en high | a start-gated device in series with the tail |
-| FIA outputs settled near 0.3 V | the helper capacitor was smaller than the output's parasitic load | helper enlarged to about 27 fF |
-| Reservoir swung only 90 mV | pfet_01v8 at L = 0.5 has about 1 V threshold, so the inverters starved | pmos L = 0.15, nmos lvt |
-| 1.5 pJ per decision | the head and tail reset devices formed a crowbar through the inverters in reset | removed, head and tail float in reset |
-| Self-trigger too slow | the noise-critical-moment devices see at most about 0.6 V of gate drive with their source at about 0.6 V, so they discharge the latch node over several ns | open |
+| Preamplifier energy, 100 mV over 0.5 mV | 0.242 | 0.248 | 0.234 | energy bench |
+| Low-noise decision at 0.5 mV (ns from start) | 16.7 | 35.3 | 15.7 | energy bench |
+| Self-fires at 70 mV, 40 mV | yes, no | no, no | yes, no | energy bench |
+| FIA energy, 0.5 mV decision (fJ) | 846 | 589 | 1241 | energy bench |
+| Low-noise input noise (mV rms, 70 C) | | 0.129 | | noise bench, 10.7 ns integration |
+| Trim step (mV a code) | 1.014 | | | trim sweep, 27 C |
+| Trim weight at 0 C, 70 C against 27 C | +5.0%, -5.5% | | | trim sweep, 1.8 V |
+| Trim weight at 1.62 V against 1.8 V | +25% | | | trim sweep, 27 C |
+| Offset at code 16, no mismatch (mV) | 0.15 | 0.83 | | offset bisection |
 
 ## Open items
 
-- The self-trigger must fire within a few ns at 25 to 60 mV. Options are a higher FIA output swing (outputs reset nearer vss so the lvt devices see less body effect) or a lighter latch node with a separate sense device.
-- The systematic offset of 20 to 30 mV at code 16 must be located. The likely cause is the charge step when the trim capacitors move across the outputs at ln_en.
-- The noise deck, trim sweeps (codes, 0 and 70 C, 1.62 and 1.98 V), mismatch runs, slow and fast corners and the power-down current check have not been run.
+- The self-trigger level lies between 40 and 70 mV at typical and fast, and above 100 mV at the slow corner, against the planned 25 to 60 mV at every corner. The energy ratio still holds at slow, because a 100 mV decision resolves within 1.2 ns of ln_en there.
+- The 0.5 mV decision at the slow corner takes 35 ns from start in the energy bench, against the stretch goal of 30 ns.
+- The trim weight rises 25% at 1.62 V. With half a step and the largest correction of 6.3 mV that is 2.1 mV, just over the 2 mV budget at the low supply. It holds at 1.8 V over 0 to 70 C.
+- Mismatch has been run only through the trim bench.

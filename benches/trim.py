@@ -14,8 +14,8 @@ from session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 DECISIONS = 32
-REQUEST_PERIOD = 60e-9
-SAMPLE_END = 100e-9
+REQUEST_PERIOD = 40e-9
+SAMPLE_END = 50e-9
 TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
 BISECTIONS = 10
@@ -47,11 +47,9 @@ xdac_n top_n vref vss low low low low low low low low low high high high high hi
 * changing 5 ns before each request
 vtest cmp_p top_p dc 0 trrandom(2 {period} {dither_delay} {{test_sigma}} {{test_offset}})
 
-* decision requests; start drops once valid rises, as the logic does
+* decision requests through a logic gate; the comparator holds its decision until start falls
 vrequest request 0 pulse(0 {vdd} {first_request} 1n 1n {request_high} {period})
-xdecided valid vdd_hi request vss vss vdd vdd decided sky130_fd_sc_hd__dfrtp_1
-xstart decided request vss vss vdd vdd start sky130_fd_sc_hd__and2b_1
-rtie vdd vdd_hi 1k
+xstart request vss vss vdd vdd start sky130_fd_sc_hd__buf_2
 vlp lp_en 0 {{lp_level * vdd}}
 vpowerdown pd 0 0
 vtrim4 trim4 0 {{trim_bit4 * vdd}}
@@ -94,7 +92,7 @@ class FrontEnd:
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
-        self.session.command(f"tran 0.2n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
+        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
         time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
         half, found = self.vdd / 2, []
         for index in range(requests):

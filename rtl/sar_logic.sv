@@ -23,7 +23,10 @@ module sar_logic (
   logic        convert;
   logic        reset_n;
   logic        valid_late;
+  logic        valid_later;
+  logic        valid_latest;
   logic        valid_clk;
+  logic        step_clk;
   logic [11:1] pending;
   logic        finished;
   logic [11:1] ph;
@@ -39,14 +42,22 @@ module sar_logic (
   (* keep *) sky130_fd_sc_hd__clkbuf_8 u_reset (.A(convert), .X(reset_n));
 
   // Delay and buffer the decision clock
-  // The flags sample outp and outn through a gate, and the comparator's own OR
-  // gate gives valid little lead over them. The delay keeps setup, and start
-  // falls from the delayed clock so the decision is held past the edge.
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_valid_late (.A(valid), .X(valid_late));
-  (* keep *) sky130_fd_sc_hd__clkbuf_8 u_valid_clk (.A(valid_late), .X(valid_clk));
+  // The flags sample outp and outn behind two gates, and the comparator's own OR
+  // gives valid little lead over them, so three fast buffers add setup time. Delay
+  // cells would be longer, but their slow edges let a short valid pulse reach the
+  // flip-flops as a runt clock.
+  (* keep *) sky130_fd_sc_hd__clkbuf_1 u_valid_late (.A(valid), .X(valid_late));
+  (* keep *) sky130_fd_sc_hd__clkbuf_1 u_valid_later (.A(valid_late), .X(valid_later));
+  (* keep *) sky130_fd_sc_hd__clkbuf_1 u_valid_latest (.A(valid_later), .X(valid_latest));
+  (* keep *) sky130_fd_sc_hd__clkbuf_8 u_valid_clk (.A(valid_latest), .X(valid_clk));
+
+  // Step on the falling clock
+  // The flags take their enable from the one-hot state, so the state moves only
+  // once valid has fallen, after every flag has sampled and the comparator has reset.
+  (* keep *) sky130_fd_sc_hd__clkinv_4 u_step_clk (.A(valid_clk), .Y(step_clk));
 
   // Step the one-hot sequencer
-  always_ff @(posedge valid_clk or negedge reset_n)
+  always_ff @(posedge step_clk or negedge reset_n)
     if (!reset_n) begin
       pending  <= 11'd1;
       finished <= 1'b0;
@@ -75,6 +86,7 @@ module sar_logic (
 
   assign lp_en = reset_n & (|pending[5:1]);
 
+  // Wait for the DAC to settle
   // Wait for the DAC to settle
   sar_delay u_settle (.arm(reset_n & ~valid_clk), .settled(settled));
 

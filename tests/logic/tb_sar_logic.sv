@@ -9,6 +9,7 @@ module tb_sar_logic;
   localparam real T_DECIDE_LP = 3.0;
   localparam real T_DECIDE_LN = 8.0;
   localparam real T_RESET = 1.0;
+  localparam real T_SEE = 1.5;
 
   logic       clk = 1'b0;
   logic       pd = 1'b0;
@@ -82,6 +83,11 @@ module tb_sar_logic;
   task automatic decide();
     int my_token;
     real wait_ns;
+    // Wait before reading lp_en and start. The functional cell models carry no delay
+    // cell or buffer delay, so start can rise in the same instant as the sequencer
+    // steps, which the settling delay of the real logic rules out.
+    #(T_SEE);
+    if (!start) return;
     decision++;
     token++;
     my_token = token;

@@ -2,13 +2,13 @@
 # Model against transistors on one segment
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import session
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -76,12 +76,7 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"agree: running {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return done.stdout
+    return session.batch(path.name, folder, f"{name}.log")
 
 
 def printed(text, name):

@@ -3,13 +3,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import session
 
 DECK = Path(__file__).resolve().parent / "noise.sp"
 
@@ -36,13 +36,7 @@ def estimate(folder, header, cells, temp):
     body = DECK.read_text().split("\n", 1)[1]
     deck = folder / "noise_run.sp"
     deck.write_text(f"* noise estimate at {temp} C\n.include \"{folder / 'noise_header.spice'}\"\n.include \"{cells}\"\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "noise_run.log").write_text(log)
-    errors = [line for line in log.split("\n") if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
-        raise measure.MeasureError(f"the noise run failed: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return sigma(folder, log)[0]
+    return sigma(folder, session.batch(deck.name, folder, "noise_run.log"))[0]
 
 
 def main(folder):

@@ -6,6 +6,18 @@ from pathlib import Path
 from measure import MeasureError
 
 
+def batch(deck, folder, log_name):
+    """Run a deck in ngspice's batch mode in the folder and return what it printed; any error raises."""
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / log_name).write_text(text)
+    errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    return text
+
+
 class Session:
     """One ngspice process fed commands through a pipe, so a search keeps its loaded models and mismatch draw."""
 

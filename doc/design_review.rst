@@ -22,7 +22,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Untrimmed sigma 3 mV, step 1.0 mV or less, range at least +/-15 mV, search dithered with the
        comparator's own noise, code nearest one half of ones.
      - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench). Trim weight over temperature run on the
-       comparator at typical: 1.226, 1.176 and 1.115 mV a code at 0, 27 and 70 C, within 10%.
+       comparator at typical and 1.8 V: 1.065, 1.014 and 0.958 mV a code at 0, 27 and 70 C, within 10%.
    * - R2
      - A low-power offset above the trigger level makes zero-residue decisions fire wrongly in
        decisions without redundancy, and the shorted-input trim search runs to a rail.
@@ -37,8 +37,8 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - serious
      - Trim units held at vss in reset and joined to an FIA output at ln_en, so each code injects a
        defined differential charge.
-     - Comparator trim sweep at typical: offset against code is monotonic, 1.0 mV a code, +16.0 to
-       -15.1 mV over codes 0 to 31.
+     - Comparator trim sweep at typical: offset against code is monotonic, 1.0 mV a code, +16.2 to
+       -15.2 mV over codes 0 to 31.
    * - R4
      - At the slow corner a short start pulse of a low-power decision reaches trig early in the next
        decision when both edges are starved.
@@ -91,7 +91,8 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The trim's input-referred weight also follows the supply, through the reservoir's swing, and the
        trim is set at 1.8 V only; a weight 40% higher at 1.62 V would break the 2 mV budget.
      - serious
-     - None needed so far: the trim units are charged by the FIA outputs, whose common mode follows the
-       supply, so the weight moves less than the case assumed.
-     - Comparator trim sweep at typical process and 27 C: 1.355, 1.176 and 1.021 mV a code at 1.62, 1.8
-       and 1.98 V (+15%, -13%). Half a step plus 15% of a 6.3 mV correction is 1.5 mV, inside 2 mV.
+     - Not fixed yet. The trim units are charged from the FIA outputs, whose common mode follows the
+       supply, so the weight moves less than the case assumed, but not little enough.
+     - Comparator trim sweep at typical process and 27 C: 1.266, 1.014 and 0.864 mV a code at 1.62, 1.8
+       and 1.98 V (+25%, -15%). Half a step plus 25% of a 6.3 mV correction is 2.1 mV at 1.62 V, over
+       2 mV; listed as open in signoff/pending.

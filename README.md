@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlists (no layout yet) at the corn
 | Trim step at 27 C (mV a code) | 1.0 or less (plan) | 1.014 | | | comparator trim sweep |
 | Model SNDR (dB) | at least 56 | not built | | | |
 
-The sign-off run ends SIGNOFF OPEN: the ADC converts, but the SAR logic loses the capture of a decision in many conversions, so the main function, the wake-up error and the agreement with the model are far from their limits. One cause is a setup race of the decision flags; its fix works on the logic alone but leaves a second fault after large first decisions in the whole ADC, so it is not in the product yet. Both are described in the design failure note on the flag setup race (doc/failures). Sample 10 of the trim run has an offset beyond the trim range, and the low-power offset of the worst samples exceeds the redundancy range. The noise, energy, power and power-down rows are met.
+The sign-off run ends SIGNOFF OPEN: the ADC converts, but the SAR logic loses the capture of a decision in many conversions, so the main function, the wake-up error and the agreement with the model are far from their limits. One cause is a setup race of the decision flags; its fix works on the logic alone but leaves, in the whole ADC, a second fault that depends on the previous sample, so it is not in the product yet. Both are described in the design failure note on the flag setup race (doc/failures). Sample 10 of the trim run has an offset beyond the trim range, and the low-power offset of the worst samples exceeds the redundancy range. The noise, energy, power and power-down rows are met.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 

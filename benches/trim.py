@@ -12,7 +12,6 @@ import measure
 import noise_post
 from session import Session
 
-ROOT = Path(__file__).resolve().parent.parent
 DECISIONS = 32
 REQUEST_PERIOD = 40e-9
 SAMPLE_END = 50e-9
@@ -104,7 +103,7 @@ class FrontEnd:
                 switched = measure.crossing(time, ln_en, half, begin)
             except measure.MeasureError:
                 switched = np.inf
-            # Read the sign as valid rises, because start drops and the comparator resets soon after
+            # Read the sign as valid rises
             higher = np.interp(decided, time, outp) > np.interp(decided, time, outn)
             found.append((bool(higher), decided < min(switched, begin + REQUEST_PERIOD)))
         return found

@@ -87,7 +87,6 @@ module sar_logic (
   assign lp_en = reset_n & (|pending[5:1]);
 
   // Wait for the DAC to settle
-  // Wait for the DAC to settle
   sar_delay u_settle (.arm(reset_n & ~valid_clk), .settled(settled));
 
   assign start = settled & ~valid_clk & ~finished;

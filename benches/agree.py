@@ -43,6 +43,7 @@ xcomparator top_p top_n low low low low high low low low low outp outn valid vdd
 coutp outp 0 20f
 coutn outn 0 20f
 cvalid valid 0 40f
+.option klu bypass=1
 .control
 tran 1n 200n
 meas tran before find v(top_p) at=95n
@@ -61,6 +62,7 @@ ADC_DECK = """* westfold-sar agreement segment {segment}
 vinput_p input_p 0 pwl({positive})
 vinput_n input_n 0 pwl({negative})
 vpowerdown pd_source 0 0
+.option klu bypass=1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -97,11 +99,7 @@ def segment_inputs(segment):
 
 
 def staircase(values, sign, vcm=0.9):
-    """PWL points that hold each input through its tracking phase and step while the ADC converts.
-
-    A first conversion of the first input warms the converter up and is not counted.
-    """
-    values = [values[0], *values]
+    """PWL points that hold each input through its tracking phase and step while the ADC converts."""
     points = [(0.0, vcm + sign * values[0] / 2)]
     for index in range(1, len(values)):
         change = FIRST_FALL + (index - 0.5) * PERIOD
@@ -134,10 +132,10 @@ def main():
     # Convert the segment on transistors
     deck = ADC_DECK.format(segment=segment, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",
                            positive=staircase(inputs, 1), negative=staircase(inputs, -1),
-                           bits=" ".join(BITS), stop=f"{FIRST_FALL + (SEGMENT_LENGTH + 1.05) * PERIOD:.4e}")
+                           bits=" ".join(BITS), stop=f"{FIRST_FALL + (SEGMENT_LENGTH + 0.05) * PERIOD:.4e}")
     run(deck, folder, "adc")
     time, bits = measure.read_wrdata(folder / "agree.txt", BITS)
-    instants = [FIRST_FALL + (index + 1.8) * PERIOD for index in range(SEGMENT_LENGTH)]
+    instants = [FIRST_FALL + (index + 0.8) * PERIOD for index in range(SEGMENT_LENGTH)]
     transistor = np.array(measure.codes_at(time, bits, instants, vdd / 2))
 
     # Convert the same inputs in the noiseless model

@@ -7,7 +7,7 @@ import sys
 import measure
 
 PERIOD = 1e-6
-FIRST_FALL = 1.3e-6
+FIRST_FALL = 0.3e-6
 CONVERSIONS = 16
 CYCLES = 5
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]

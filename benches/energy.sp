@@ -43,6 +43,8 @@ coutp outp 0 20f
 coutn outn 0 20f
 cvalid valid 0 40f
 
+.option klu bypass=1
+
 .control
 set wr_singlescale
 set wr_vecnames

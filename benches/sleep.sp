@@ -7,6 +7,8 @@ vinput_p input_p 0 {vcm+0.1}
 vinput_n input_n 0 {vcm-0.1}
 vpowerdown pd_source 0 {vdd}
 
+.option klu bypass=1
+
 .control
 save i(vsupply) i(vreference)
 tran 0.5n 4u

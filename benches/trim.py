@@ -61,6 +61,7 @@ xdelay start pd ln_en trig vdd vss delay_gen
 coutp outp 0 20f
 coutn outn 0 20f
 cvalid valid 0 40f
+.option klu bypass=1
 .end
 """
 

@@ -10,6 +10,8 @@ vinput_n input_n 0 {vcm-difference/2}
 * power-down until 2.3 us, then the first sample at 3.3 us and three more
 vpowerdown pd_source 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
 
+.option klu bypass=1
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -60,7 +60,8 @@ bvalid valid_raw 0 v = max(v(outp), v(outn))
 rv valid_raw valid 1k
 cv valid 0 50f
 
-.tran 1n 160n
+.option klu bypass=1
+.tran 0.5n 160n
 
 .control
 save clk track start valid outp outn lp_en done residue
@@ -72,15 +73,14 @@ meas tran t_first when v(start)=0.9 rise=1
 let open_to_start = (t_first - t_track) * 1e9
 echo "tgates open to first start: $&open_to_start ns"
 let k = 1
-let previous = t_first
 while k <= 11
   meas tran t_start when v(start)=0.9 rise=$&k
-  meas tran t_valid when v(valid)=0.9 rise=$&k
-  meas tran t_fall when v(valid)=0.9 fall=$&k
-  meas tran decided find v(outp) when v(valid)=0.9 rise=$&k
-  meas tran r find v(residue) when v(start)=0.9 rise=$&k
+  meas tran t_fall when v(start)=0.9 fall=$&k
+  let t_late = t_fall + 0.5n
+  meas tran decided max v(outp) from=$&t_start to=$&t_late
+  meas tran r find v(residue) at=$&t_start
   let bit = decided gt 0.9
-  let decide_ns = (t_valid - t_start) * 1e9
+  let held_ns = (t_fall - t_start) * 1e9
   if k < 11
     let next = k + 1
     meas tran t_next when v(start)=0.9 rise=$&next
@@ -88,9 +88,8 @@ while k <= 11
     meas tran t_next when v(done)=0.9 rise=1
     let t_done = t_next
   end
-  let cycle_ns = (t_next - t_start) * 1e9
   let settle_ns = (t_next - t_fall) * 1e9
-  echo "decision $&k: residue $&r LSB, outp $&bit, decide $&decide_ns ns, cycle $&cycle_ns ns, valid fall to next start or done $&settle_ns ns"
+  echo "decision $&k: residue $&r LSB, outp $&bit, start high $&held_ns ns, start low to the next start or done $&settle_ns ns"
   let k = k + 1
 end
 let code = 0

@@ -1,5 +1,5 @@
 # SAR logic: a decision lost to a hold race
 
-In the whole ADC the move after decision 2 did not happen, although the comparator had decided and the flag's D input was high at the clock edge. The one-hot state and the flags were clocked by the same edge, and each flag's D input is gated by its state bit. The state flip-flop's clock-to-Q plus one NAND was shorter than the flag flip-flop's hold time on the slow clock edge, so the flag saw its enable fall as it sampled.
+In the first cut the one-hot state and the flags were flip-flops clocked by the same valid edge, and each flag's D input was gated by its state bit, so a flag could see its enable fall as it sampled. Stepping the sequencer on the falling edge removed that case, but the transients that showed both the failure and the fix came from hd cell netlists without their capacitance, so the margins they showed were not real.
 
-The sequencer now steps on the falling edge of the decision clock, when valid falls after the comparator has reset, so the state never moves while a flag samples.
+The present logic has no state register and no clocked flag. A decision stops listening only once one of its own flags has set, so there is no hold window to lose (see the SAR logic document, section Why each capture holds).

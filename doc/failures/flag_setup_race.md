@@ -1,7 +1,7 @@
-# SAR logic: flags still miss their capture in the whole ADC
+# SAR logic: decision flags missed their capture
 
-With the sequencer stepping on the falling decision clock and three clkbuf_1 cells ahead of the clkbuf_8, the whole ADC at typical still lost the move of one decision in many conversions (for example decision 1 of a -0.6 V input, so every later decision came out low and the code was 0). The logic alone, with a behavioural comparator in tests/logic/sar_logic_tran.sp at a 0.2 ns step, lost the move of decision 5 in the same way.
+In the first cut, each decision's flags were flip-flops whose D inputs followed outp and outn through two gates and whose clock was valid through a few buffers. The whole ADC lost the move of a decision in many conversions (for example decision 2 of +452 mV at typical: outn stayed high from 315.07 to 315.84 ns with decision 2 pending, the flag clock rose at 315.23 ns, and the flag stayed low). valid rises together with outp and outn, and the kit's hd cell netlists carry no junction or wire capacitance, so a chain of buffers added only about 0.16 ns of setup time.
 
-The cause is a race between the flag's data and its clock. valid rises about one gate after outp, the flag's D input follows outp through two NAND gates, and the clock follows valid through only about 0.3 ns of buffers, so the setup time is about 0.15 ns. At the same time start falls one gate after the clock, and the comparator clears outp about 0.3 ns later, so a longer clock delay alone would eat the hold time.
+A second fault, which seemed to depend on the previous sample, came from the same netlists. With no capacitance on their inner nodes, unclocked flip-flops settled in their other state within one Newton solve, and the same deck gave other codes when only the linear solver changed (SPARSE 644, 644, 640 against KLU 608, 384, 645). Six more clkbuf_1 cells ahead of the clock were tried and did not close the race once the cells had their capacitance, so they were never taken into the product.
 
-The fix, tried in a copy of the logic and not yet in the product, separates the two: six clkbuf_1 cells ahead of the clkbuf_8 for setup, and three more behind it, whose output releases start and re-arms the settling delay, for hold. With it, sar_logic_tran.sp at a 0.2 ns step decided all 11 decisions of 100.3 LSB correctly and gave code 612. In the whole ADC at typical (agreement bench, outside CI, logic changed in a copy only) it brought the segment of small inputs from 183 to 14.2 LSB rms, with 5 of its 8 codes within 2 LSB of the model. Inputs of several hundred mV are still converted far off (for example -601 mV gave code 0 and +1051 mV gave 480, against 248 and 972), so a second fault remains. It depends on the previous sample: with the fix, -601 mV held over two conversions converted to 245 (11 decisions read from the transient), but the same input after a +452 mV sample gave 0, and the other misses also follow a large change of sign. That one is not understood yet, and the fix stays out of the product until both are mended, so the committed figures are those of the present logic.
+The logic now captures each decision without a clock. outp and outn set the flags of the pending decision directly, the flag's own output ends the decision, and the next decision is armed only once the comparator is idle (see the SAR logic document, section Why each capture holds). The logic netlist also carries junction areas on every transistor and an estimated wire load on every net. The capture bench converts +452 mV and then -601 mV twice at typical to 712, 245 and 245, with every decision read from the transient, and the same deck gives the same decisions and codes with SPARSE and with KLU at a 0.5 ns step cap.

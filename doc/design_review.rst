@@ -52,8 +52,8 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        on-resistance over the swing costs ENOB.
      - serious
      - nfet_01v8_lvt in the tgate, on-resistance spread at most 0.6 kOhm at the slow corner.
-     - Row function at the slow corner; tgate sweep at slow gives a spread of 2.9 kOhm, not met (see the
-       tgate note).
+     - Row function at the slow corner, not yet run with the bootstrapped switch. tgate testbench at slow:
+       spread 0.028 kOhm with the bootstrapped switch, met (doc/blocks.md, tgate note).
    * - R6
      - The kit's edge term makes a 1.5 um unit 5.45 fF, so loads were 51% above plan and Cp over 12% of
        Ct clips the sine.

@@ -68,7 +68,7 @@ make test
 
 | Block | Source | Notes |
 | --- | --- | --- |
-| tgate | xschem/tgate.sch | nfet_01v8_lvt 20 um with pfet_01v8 48 um |
+| tgate | xschem/tgate.sch | bootstrapped nfet_01v8_lvt 3 um on a 133 fF MIM boost capacitor, with a pfet_01v8 1 um in parallel (doc/blocks.md) |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref |
 | comparator | xschem/comparator.sch, written by scripts/comparator_schematic.py | FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md) |
 | delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only |

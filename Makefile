@@ -6,19 +6,23 @@ LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/adc.toml
 
-.PHONY: all netlists logic typical test signoff clean
+.PHONY: all netlists logic deps typical test signoff clean
 all: netlists logic
 
 netlists: $(NETLISTS)
 
 logic: build/logic/sar_logic.spice
 
+# Install the Python packages that the benches and tests import
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # Convert a sine at the typical corner and print the codes and figures
-typical: all
+typical: all deps
 	signoff sim $(CONFIG) convert --corner typical
 
 # Run the measurement, model and logic tests
-test: all
+test: all deps
 	python3 -m pytest -q tests
 	bash tests/logic/run_logic.sh
 

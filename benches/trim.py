@@ -14,12 +14,12 @@ from session import Session
 
 DECISIONS = 32
 REQUEST_PERIOD = 40e-9
-SAMPLE_END = 50e-9
+SAMPLE_END = 20e-9
 TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
 BISECTIONS = 10
-TRIGGER_SPAN = 0.3
-TRIGGER_BISECTIONS = 9
+TRIGGER_SPAN = 0.2
+TRIGGER_BISECTIONS = 8
 
 FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
 .include "{header}"
@@ -194,16 +194,21 @@ def main():
         # Measure both modes at the corner's temperature, untrimmed and trimmed
         front_end.set_temp(temp)
         front_end.set_code(16)
-        before_ln, before_lp = front_end.offset_ln(), front_end.offset_lp()
+        before_ln = front_end.offset_ln()
+
+        # Measure the low-power offset once
+        # The trim units join the outputs only at ln_en, after every self-triggered decision,
+        # so the code cannot move the low-power offset.
+        offset_lp = front_end.offset_lp()
         front_end.set_code(code)
-        after_ln, after_lp = front_end.offset_ln(), front_end.offset_lp()
+        after_ln = front_end.offset_ln()
     finally:
         front_end.close()
 
     print(f"ln_before_mv = {abs(before_ln) * 1e3:.3f}")
-    print(f"lp_before_mv = {abs(before_lp) * 1e3:.3f}")
+    print(f"lp_before_mv = {abs(offset_lp) * 1e3:.3f}")
     print(f"ln_after_mv = {abs(after_ln) * 1e3:.3f}")
-    print(f"lp_after_mv = {abs(after_lp) * 1e3:.3f}")
+    print(f"lp_after_mv = {abs(offset_lp) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,12 @@ rreference vref_source vref 20
 rinput_p input_p vinp 200
 rinput_n input_n vinn 200
 
-* 1 MHz clock, 30% high, 1 ns edges; high at the operating point, so every flip-flop starts in reset
-vclock clock_source 0 pulse({vdd} 0 299n 1n 1n 699n 1u)
+* 1 MHz clock, 30% high, 1 ns edges, falling at 0.3 us and every microsecond after
+* The clock is high at the operating point, so the logic starts in reset. One short hold phase
+* from 50 to 150 ns charges the sampling switches' boost capacitors before the first sample,
+* as any clock after power-up does.
+vclock clock_source 0 pwl(0 {vdd} 49n {vdd} 50n 0 149n 0 150n {vdd} 299n {vdd} 300n 0 999n 0 1000n {vdd}
++ 1299n {vdd} 1300n 0 r=300n)
 rclock clock_source clk 50
 rpowerdown pd_source pd 1k
 
@@ -24,6 +28,13 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+
+* pace the time step while a conversion runs
+* The source loads nothing but its own capacitor. Its 350 MHz tone is on only while clk
+* and done are low, so the error control keeps the step near 0.5 ns while the comparator
+* and logic act, and picks longer steps while the ADC tracks or waits for the clock.
+bpace pace 0 v = sin(2.2e9*time) * (1 - v(clk)/{vdd}) * (1 - v(done)/{vdd})
+cpace pace 0 1p
 
 xadc vinp vinn vref clk pd trim4 trim3 trim2 trim1 trim0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd vss westfold_sar

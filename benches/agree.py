@@ -67,7 +67,7 @@ vpowerdown pd_source 0 0
 set wr_singlescale
 set wr_vecnames
 save {bits}
-tran 0.5n {stop}
+tran 0.5n {stop} 0 5n
 wrdata agree.txt {bits}
 .endc
 .end

@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xadc.start) v(xadc.outp) v(xadc.outn) v(xadc.top_p) v(xadc.top_n)
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 5n
 wrdata capture.txt v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xadc.start) v(xadc.outp) v(xadc.outn) v(xadc.top_p) v(xadc.top_n)
 .endc

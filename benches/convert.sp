@@ -14,7 +14,7 @@ vpowerdown pd_source 0 0
 set wr_singlescale
 set wr_vecnames
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vsupply) i(vreference)
-tran 0.5n 16.35u
+tran 0.5n 16.35u 0 5n
 wrdata convert.txt v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vsupply) i(vreference)
 .endc
 

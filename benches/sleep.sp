@@ -11,7 +11,7 @@ vpowerdown pd_source 0 {vdd}
 
 .control
 save i(vsupply) i(vreference)
-tran 0.5n 4u
+tran 0.5n 4u 0 5n
 meas tran supply_avg avg i(vsupply) from=1u to=4u
 meas tran reference_avg avg i(vreference) from=1u to=4u
 let idd_ua = -(supply_avg + reference_avg) * 1e6

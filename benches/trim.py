@@ -13,13 +13,14 @@ import noise_post
 from session import Session
 
 DECISIONS = 32
+COARSE_DECISIONS = 8
 REQUEST_PERIOD = 40e-9
-SAMPLE_END = 20e-9
+SAMPLE_END = 50e-9
 TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
 BISECTIONS = 10
-TRIGGER_SPAN = 0.2
-TRIGGER_BISECTIONS = 8
+TRIGGER_SPAN = 0.3
+TRIGGER_BISECTIONS = 9
 
 FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
 .include "{header}"
@@ -109,12 +110,12 @@ class FrontEnd:
             found.append((bool(higher), decided < min(switched, begin + REQUEST_PERIOD)))
         return found
 
-    def share(self, code, sigma):
+    def share(self, code, sigma, decisions=DECISIONS):
         self.set_code(code)
         self.set(test_sigma=sigma, test_offset=0, lp_level=0)
-        ones = sum(high for high, _ in self.decide(DECISIONS))
-        print(f"trim: code {code:2d} gives {ones:2d} ones in {DECISIONS}", flush=True)
-        return ones / DECISIONS
+        ones = sum(high for high, _ in self.decide(decisions))
+        print(f"trim: code {code:2d} gives {ones:2d} ones in {decisions}", flush=True)
+        return ones / decisions
 
     def offset_ln(self):
         """Input at which a forced low-noise decision flips, noiseless."""
@@ -155,22 +156,22 @@ class FrontEnd:
 
 
 def search(front_end, sigma):
-    """Code nearest one half of ones, by bisection over the monotonic share and a look at its neighbours."""
-    shares = {code: front_end.share(code, sigma) for code in (0, 31)}
-    if (shares[0] - 0.5) * (shares[31] - 0.5) > 0:
-        raise measure.MeasureError(f"no code crosses one half: {shares[0]:.2f} at code 0, {shares[31]:.2f} at code 31")
-    rising = shares[31] > shares[0]
+    """Code nearest one half of ones: a coarse bisection, then the full count around the crossing."""
+    coarse = {code: front_end.share(code, sigma, COARSE_DECISIONS) for code in (0, 31)}
+    if (coarse[0] - 0.5) * (coarse[31] - 0.5) > 0:
+        raise measure.MeasureError(f"no code crosses one half: {coarse[0]:.2f} at code 0, {coarse[31]:.2f} at code 31")
+    rising = coarse[31] > coarse[0]
     low, high = 0, 31
     while high - low > 1:
         middle = (low + high) // 2
-        shares[middle] = front_end.share(middle, sigma)
-        if (shares[middle] > 0.5) == rising:
+        coarse[middle] = front_end.share(middle, sigma, COARSE_DECISIONS)
+        if (coarse[middle] > 0.5) == rising:
             high = middle
         else:
             low = middle
-    for code in (low - 1, high + 1):
-        if 0 <= code <= 31 and code not in shares:
-            shares[code] = front_end.share(code, sigma)
+
+    # Count the full number of decisions at the crossing and its neighbours
+    shares = {code: front_end.share(code, sigma) for code in range(max(0, low - 1), min(31, high + 1) + 1)}
     return measure.pick_trim(shares), shares
 
 

@@ -16,7 +16,7 @@ vpowerdown pd_source 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
 set wr_singlescale
 set wr_vecnames
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 0.5n 7.2u
+tran 0.5n 7.2u 0 5n
 wrdata wake.txt v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 

@@ -26,10 +26,6 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# Regenerate the comparator schematic from its device list
-xschem/comparator.sch: scripts/comparator_schematic.py
-	python3 $< $@
-
 # Netlist one leaf schematic
 # xschem needs a ~/.xschem folder and in-memory undo when several run at once.
 build/xschem/%.spice: xschem/%.sch

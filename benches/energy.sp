@@ -7,11 +7,12 @@ vsupply vdd 0 {vdd}
 vfia vdd_fia 0 {vdd}
 vground vss 0 0
 
-* inputs through 200 Ohm onto the array capacitance; 100 mV, 0.5 mV, then a ladder for the self-trigger level
-vinput_p input_p 0 pwl(0 {vcm+0.05} 27n {vcm+0.05} 28n {vcm+0.00025} 97n {vcm+0.00025} 98n {vcm+0.01}
-+ 167n {vcm+0.01} 168n {vcm+0.02} 237n {vcm+0.02} 238n {vcm+0.035} 307n {vcm+0.035} 308n {vcm-0.035})
-vinput_n input_n 0 pwl(0 {vcm-0.05} 27n {vcm-0.05} 28n {vcm-0.00025} 97n {vcm-0.00025} 98n {vcm-0.01}
-+ 167n {vcm-0.01} 168n {vcm-0.02} 237n {vcm-0.02} 238n {vcm-0.035} 307n {vcm-0.035} 308n {vcm+0.035})
+* inputs through 200 Ohm onto the array capacitance: 100 mV, 0.5 mV, then +25, -25, +60 and -60 mV,
+* which bound the self-trigger level
+vinput_p input_p 0 pwl(0 {vcm+0.05} 27n {vcm+0.05} 28n {vcm+0.00025} 97n {vcm+0.00025} 98n {vcm+0.0125}
++ 167n {vcm+0.0125} 168n {vcm-0.0125} 237n {vcm-0.0125} 238n {vcm+0.03} 307n {vcm+0.03} 308n {vcm-0.03})
+vinput_n input_n 0 pwl(0 {vcm-0.05} 27n {vcm-0.05} 28n {vcm-0.00025} 97n {vcm-0.00025} 98n {vcm-0.0125}
++ 167n {vcm-0.0125} 168n {vcm+0.0125} 237n {vcm+0.0125} 238n {vcm-0.03} 307n {vcm-0.03} 308n {vcm+0.03})
 rinput_p input_p inp 200
 rinput_n input_n inn 200
 carray_p inp 0 2.3p
@@ -39,15 +40,17 @@ xcomparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp ou
 xdelay start pd ln_en trig vdd vss delay_gen
 
 * logic loads
-coutp outp 0 20f
-coutn outn 0 20f
-cvalid valid 0 40f
+coutp outp 0 35f
+coutn outn 0 35f
+cvalid valid 0 10f
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
-tran 0.2n 380n
+* The latch regenerates in about 0.1 ns, so the step is capped there; a 0.2 ns cap decides a
+* 0.5 mV input the wrong way at typical.
+tran 0.1n 380n
 wrdata energy.txt v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
 .endc
 

@@ -10,10 +10,10 @@ import measure
 DECISIONS = [
     (10e-9, 30e-9, 0.1, "100mv"),
     (30e-9, 100e-9, 0.0005, "0p5mv"),
-    (100e-9, 170e-9, 0.02, "20mv"),
-    (170e-9, 240e-9, 0.04, "40mv"),
-    (240e-9, 310e-9, 0.07, "70mv"),
-    (310e-9, 380e-9, -0.07, "minus70mv"),
+    (100e-9, 170e-9, 0.025, "25mv"),
+    (170e-9, 240e-9, -0.025, "minus25mv"),
+    (240e-9, 310e-9, 0.06, "60mv"),
+    (310e-9, 380e-9, -0.06, "minus60mv"),
 ]
 
 
@@ -32,7 +32,7 @@ def main(folder):
     time, (start, valid, outp, outn, ln_en, trig, fia) = measure.read_wrdata(os.path.join(folder, "energy.txt"), names)
     half = vdd / 2
 
-    energies = {}
+    energies, fired = {}, {}
     for begin, end, volts, name in DECISIONS:
         rise = measure.crossing(time, start, half, begin)
         decided = measure.crossing(time, valid, half, rise)
@@ -42,10 +42,15 @@ def main(folder):
         correct = (outp[at] > outn[at]) == (volts > 0)
         energies[name] = measure.energy(time, fia, vdd, begin, end)
         print(f"decision_ns_{name} = {(decided - rise) * 1e9:.3f}")
-        print(f"self_fired_{name} = {int(decided < mode_switch)}")
+        fired[name] = decided < mode_switch
+        print(f"self_fired_{name} = {int(fired[name])}")
         print(f"correct_{name} = {int(correct)}")
         print(f"energy_fj_{name} = {energies[name] * 1e15:.2f}")
 
+    # The self-trigger level lies between 25 and 60 mV when neither 25 mV input fires and both 60 mV inputs do
+    quiet = not (fired["25mv"] or fired["minus25mv"])
+    firing = fired["60mv"] and fired["minus60mv"]
+    print(f"trigger_in_window = {int(quiet and firing)}")
     print(f"ratio = {measure.energy_ratio(energies['100mv'], energies['0p5mv']):.4f}")
     rise = measure.crossing(time, start, half, DECISIONS[1][0])
     print(f"decision_ns = {(measure.crossing(time, valid, half, rise) - rise) * 1e9:.3f}")

@@ -59,9 +59,9 @@ vtrim1 trim1 0 {{trim_bit1 * vdd}}
 vtrim0 trim0 0 {{trim_bit0 * vdd}}
 xcomparator cmp_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd vdd vss comparator
 xdelay start pd ln_en trig vdd vss delay_gen
-coutp outp 0 20f
-coutn outn 0 20f
-cvalid valid 0 40f
+coutp outp 0 35f
+coutn outn 0 35f
+cvalid valid 0 10f
 .option klu bypass=1
 .end
 """

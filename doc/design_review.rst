@@ -96,3 +96,71 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Comparator trim sweep at typical process and 27 C: 1.266, 1.014 and 0.864 mV a code at 1.62, 1.8
        and 1.98 V (+25%, -15%). Half a step plus 25% of a 6.3 mV correction is 2.1 mV at 1.62 V, over
        2 mV; listed as open in signoff/pending.
+
+A second review read the first whole-ADC cut, ran short whole-ADC transients and the comparator benches,
+and found the cases C1 to C8 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
+       cannot close, so decision 3 sees the same residue and the code is wrong.
+     - serious
+     - Flags set directly by outp and outn while their decision listens (a22oi latches), the next
+       decision armed only once the comparator is idle, start derived from the decision that
+       listens, so no setup or hold window remains.
+     - Capture bench at typical (row capture, every decision read from the transient); logic
+       testbench in Icarus on RTL and gates; @CAPTURE@
+   * - C2
+     - Unclocked flip-flops change state, and the same deck gives other codes under another linear
+       solver, because the hd cell netlists carry no capacitance.
+     - serious
+     - Junction areas and perimeters on every hd transistor and a wire load on every logic net,
+       written by the netlist converter.
+     - Capture deck under KLU and SPARSE at a 0.5 ns cap: the same 33 decisions and codes. At a 1 ns
+       cap the codes differ, because a slow self-triggered decision completes within one time step;
+       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench: @WAKE@
+   * - C3
+     - 120 to 150 CPU-s a simulated microsecond, 92% of it in the logic; CI 55 minutes.
+     - serious
+     - Logic of 1,052 transistors (from 1,926), KLU with bypass in the transient decks, the step
+       paced at about 0.5 ns only while a conversion runs.
+     - Convert bench at typical: @COST@ CPU-s a microsecond against 40, not met (pending). CI wall
+       time in the README.
+   * - C4
+     - Untrimmed low-noise offset rms about 9.5 mV against 3 mV; a sample beyond the trim range; a
+       systematic low-power offset; trim steps that leave 2.38 mV.
+     - serious
+     - Comparator redrawn with a larger input pair, a sense-node self-trigger and a trim that injects
+       a defined charge a code (comparator document).
+     - Trim bench over 16 samples at 0 and 70 C (rows offset_ln_trimmed, offset_lp_trimmed):
+       @TRIM@; comparator trim sweep.
+   * - C5
+     - No self-trigger at the slow corner, even at 100 mV.
+     - serious
+     - Self-trigger from the latch's sense nodes, sized to fire between 25 and 60 mV.
+     - Energy bench at typical, slow and fast: no fire at 25 mV, a fire at 60 mV of either sign, run,
+       met.
+   * - C6
+     - Tgate on-resistance spread 2.9 kOhm at the slow corner.
+     - moderate
+     - Bootstrapped nfet_01v8_lvt with a small pfet in parallel.
+     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: @SLOW@.
+   * - C7
+     - Figures quoted without their benches, a generated comparator schematic, three set-up commands.
+     - minor
+     - The comparator schematic is the edited source; every quoted figure names a committed bench;
+       two set-up commands.
+     - README and documents.
+   * - C8
+     - latch_tail, tail_stack, head and tail float in reset, so the offset depends on history.
+     - moderate
+     - Every inner node of the comparator reset while start is low.
+     - Comparator history bench (offset after a positive and after a negative decision).

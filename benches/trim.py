@@ -58,9 +58,9 @@ vtrim1 trim1 0 {{trim_bit1 * vdd}}
 vtrim0 trim0 0 {{trim_bit0 * vdd}}
 xcomparator cmp_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd vdd vss comparator
 xdelay start pd ln_en trig vdd vss delay_gen
-coutp outp 0 20f
-coutn outn 0 20f
-cvalid valid 0 40f
+coutp outp 0 35f
+coutn outn 0 35f
+cvalid valid 0 10f
 .end
 """
 
@@ -91,7 +91,8 @@ class FrontEnd:
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
-        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
+        # The latch regenerates in about 0.1 ns; a coarser step cap moves a forced decision by millivolts
+        self.session.command(f"tran 0.1n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
         time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
         half, found = self.vdd / 2, []
         for index in range(requests):

@@ -21,24 +21,25 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - serious
      - Untrimmed sigma 3 mV, step 1.0 mV or less, range at least +/-15 mV, search dithered with the
        comparator's own noise, code nearest one half of ones.
-     - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench). Trim weight over temperature run on the
-       comparator at typical and 1.8 V: 1.065, 1.014 and 0.958 mV a code at 0, 27 and 70 C, within 10%.
+     - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench). Comparator trim sweep at typical and
+       1.8 V: 0.997 mV a code at 27 C, +2.0% at 0 C and -1.7% at 70 C, within 10%.
    * - R2
      - A low-power offset above the trigger level makes zero-residue decisions fire wrongly in
        decisions without redundancy, and the shorted-input trim search runs to a rail.
      - serious
      - Self-trigger only in decisions 1 to 5 (lp_en), trim search with the self-trigger off, trigger
        level 25 to 60 mV at every corner, trim script fails when no code crosses one half.
-     - Row offset_lp_trimmed; the energy bench prints self-firing at 20, 40 and 70 mV; unit test of the
-       trim choice without a crossing. Trigger level at the slow corner is above 60 mV (see the
-       comparator note).
+     - Row offset_lp_trimmed; the energy bench fires at +60 and -60 mV and not at +25 and -25 mV at
+       typical, slow and fast (trigger_in_window = 1); unit test of the trim choice without a crossing.
+       With lp_en low the detection devices discharge only their own sense nodes, so nothing fires before
+       trig.
    * - R3
      - A floating reservoir rejects common-mode current, so a load-imbalance trim has almost no effect.
      - serious
      - Trim units held at vss in reset and joined to an FIA output at ln_en, so each code injects a
        defined differential charge.
-     - Comparator trim sweep at typical: offset against code is monotonic, 1.0 mV a code, +16.2 to
-       -15.2 mV over codes 0 to 31.
+     - Comparator trim sweep at typical: offset against code is monotonic, 0.997 mV a code, steps of
+       0.916 to 1.074 mV, +15.99 to -14.91 mV over codes 0 to 31.
    * - R4
      - At the slow corner a short start pulse of a low-power decision reaches trig early in the next
        decision when both edges are starved.
@@ -91,8 +92,38 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The trim's input-referred weight also follows the supply, through the reservoir's swing, and the
        trim is set at 1.8 V only; a weight 40% higher at 1.62 V would break the 2 mV budget.
      - serious
-     - Not fixed yet. The trim units are charged from the FIA outputs, whose common mode follows the
-       supply, so the weight moves less than the case assumed, but not little enough.
-     - Comparator trim sweep at typical process and 27 C: 1.266, 1.014 and 0.864 mV a code at 1.62, 1.8
-       and 1.98 V (+25%, -15%). Half a step plus 25% of a 6.3 mV correction is 2.1 mV at 1.62 V, over
-       2 mV; listed as open in signoff/pending.
+     - The redrawn comparator's trim weight moves less with the supply; no further change.
+     - Comparator trim sweep at typical process and 27 C: +10.6% at 1.62 V and -5.1% at 1.98 V against
+       0.997 mV a code at 1.8 V. Half a step plus 10.6% of a 6.3 mV correction is 1.2 mV, inside 2 mV.
+   * - C4
+     - The untrimmed low-noise offset has an rms of 9.5 mV over 16 samples, one sample beyond the trim
+       range, and the low-power offset carries a systematic part of about 15 mV.
+     - serious
+     - Input pair of pfet 16/0.18 and lvt nfet 8/0.8 (about 9 um2 of gate area against 1.1), sized within
+       the input capacitance budget because the pmos is on and the nmos off in reset. Symmetric detection
+       NAND and a dummy steering switch for the fixed trim unit. Trim units, steering switches and resets
+       repeated with the unit count.
+     - Trim bench, 16 samples at typical, 0 and 70 C (table in the comparator note); comparator trim
+       sweep; comparator input capacitance bench: 34.5 fF at 0.9 V.
+   * - C5
+     - No self-trigger at the slow corner, even at 100 mV.
+     - serious
+     - Detection devices on their own sense nodes, output reset that keeps the FIA's output level within
+       its swing at every corner, Cr1 sized for the slow corner.
+     - Energy bench at typical, slow and fast: fires at 60 mV and not at 25 mV of either sign.
+   * - C7
+     - The schematic was written by a script, and the comparator note quoted runs without committed
+       benches.
+     - minor
+     - The script and its Makefile rule are deleted; xschem/comparator.sch is the source. Every figure
+       in the comparator note names a committed bench.
+     - make netlists; doc/comparator.md.
+   * - C8
+     - latch_tail, tail_stack, head and tail had no reset, so the state before a decision followed the
+       previous one.
+     - moderate
+     - Every inner node is reset while start is low: head, tail and the outputs to vdd_fia, the latch
+       tail, inner and sense nodes to vdd, helpers, load nodes and trim middle nodes to their levels,
+       with 1 um devices where a node swings far.
+     - Comparator offset-after-decision bench at typical, 3 ns of reset: +0.0500 mV after +300 mV and
+       +0.0500 mV after -300 mV.

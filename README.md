@@ -35,7 +35,7 @@ Every figure below comes from the schematic netlists (no layout yet) at the corn
 | Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.129 | | CI, noise |
 | Low-noise offset after trim, worst of 15 of 16 samples, 0 and 70 C (mV) | at most 2 | 2.38, 2.15 | | | CI, trim |
 | Low-power offset, worst of 15 of 16 samples, 0 and 70 C (mV) | at most 37.5 | 57.4, 43.4 | | | CI, trim |
-| Trim step at 27 C (mV a code) | 1.0 or less (plan) | 1.014 | | | comparator trim sweep |
+| Trim step at 27 C (mV a code) | 1.0 or less (plan) | 0.997 | | | comparator trim sweep |
 | Model SNDR (dB) | at least 56 | not built | | | |
 
 The sign-off run ends SIGNOFF OPEN: the ADC converts, but the SAR logic loses the capture of a decision in many conversions, so the main function, the wake-up error and the agreement with the model are far from their limits. One cause is a setup race of the decision flags; its fix works on the logic alone but leaves, in the whole ADC, a second fault that depends on the previous sample, so it is not in the product yet. Both are described in the design failure note on the flag setup race (doc/failures). Sample 10 of the trim run has an offset beyond the trim range, and the low-power offset of the worst samples exceeds the redundancy range. The noise, energy, power and power-down rows are met.
@@ -70,7 +70,7 @@ make test
 | --- | --- | --- |
 | tgate | xschem/tgate.sch | nfet_01v8_lvt 20 um with pfet_01v8 48 um |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref |
-| comparator | xschem/comparator.sch, written by scripts/comparator_schematic.py | FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md) |
+| comparator | xschem/comparator.sch | FIA, sense-node self-trigger, forced StrongARM latch, 5-bit trim (doc/comparator.md) |
 | delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_delay.sv | one-hot sequencer clocked by valid, redundancy decode, synthesised by `make logic` (doc/logic.md) |
 | westfold_sar | spice/westfold_sar.spice | the top, with vdd_fia tied to vdd |

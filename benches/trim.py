@@ -93,7 +93,8 @@ class FrontEnd:
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
-        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
+        # The latch regenerates in about 0.1 ns; a coarser step cap moves a forced decision by millivolts
+        self.session.command(f"tran 0.1n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
         time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
         half, found = self.vdd / 2, []
         for index in range(requests):

@@ -13,14 +13,14 @@ import noise_post
 from session import Session
 
 DECISIONS = 32
-COARSE_DECISIONS = 8
+COARSE_DECISIONS = 4
 REQUEST_PERIOD = 40e-9
 SAMPLE_END = 50e-9
 TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
-BISECTIONS = 10
+BISECTIONS = 8
 TRIGGER_SPAN = 0.3
-TRIGGER_BISECTIONS = 9
+TRIGGER_BISECTIONS = 7
 
 FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
 .include "{header}"
@@ -63,6 +63,13 @@ coutp outp 0 35f
 coutn outn 0 35f
 cvalid valid 0 10f
 .option klu bypass=1
+
+* pace the time step while the latch regenerates
+* The latch resolves within about 0.1 ns of trig, and coarser steps shift a forced decision by
+* millivolts. This source loads only its own capacitor, and its tone is on only from trig to valid,
+* so the error control keeps the step near 0.05 ns there and picks longer steps elsewhere.
+bpace pace 0 v = sin(2e10*time) * (v(trig)/{vdd}) * (1 - v(valid)/{vdd})
+cpace pace 0 1p
 .end
 """
 
@@ -93,8 +100,7 @@ class FrontEnd:
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
-        # The latch regenerates in about 0.1 ns; a coarser step cap moves a forced decision by millivolts
-        self.session.command(f"tran 0.1n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
+        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
         time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
         half, found = self.vdd / 2, []
         for index in range(requests):

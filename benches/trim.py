@@ -65,8 +65,8 @@ cvalid valid 0 10f
 .option klu bypass=1
 
 * pace the time step while the latch regenerates
-* The latch resolves within about 0.1 ns of trig, and coarser steps shift a forced decision by
-* millivolts. This source loads only its own capacitor, and its tone is on only from trig to valid,
+* The latch resolves within a fraction of a nanosecond of trig, and coarse steps can shift a forced
+* decision by millivolts. This source loads only its own capacitor, and its tone is on only from trig to valid,
 * so the error control keeps the step near 0.05 ns there and picks longer steps elsewhere.
 bpace pace 0 v = sin(2e10*time) * (v(trig)/{vdd}) * (1 - v(valid)/{vdd})
 cpace pace 0 1p

@@ -92,9 +92,11 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The trim's input-referred weight also follows the supply, through the reservoir's swing, and the
        trim is set at 1.8 V only; a weight 40% higher at 1.62 V would break the 2 mV budget.
      - serious
-     - The redrawn comparator's trim weight moves less with the supply; no further change.
-     - Comparator trim sweep at typical process and 27 C: +10.6% at 1.62 V and -5.1% at 1.98 V against
-       0.997 mV a code at 1.8 V. Half a step plus 10.6% of a 6.3 mV correction is 1.2 mV, inside 2 mV.
+     - The redrawn comparator's trim weight moves less with the supply. It is not in the product yet.
+     - Open. First cut, comparator trim sweep at typical and 27 C: 1.266, 1.014 and 0.864 mV a code at
+       1.62, 1.8 and 1.98 V (+25%, -15%), so half a step plus 25% of a 6.3 mV correction is 2.1 mV at
+       1.62 V (pending). Redrawn comparator: +10.6% at 1.62 V and -5.1% at 1.98 V against 0.997 mV a
+       code at 1.8 V, so 1.2 mV.
    * - C1
      - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
        cannot close, so decision 3 sees the same residue and the code is wrong.
@@ -124,18 +126,19 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The untrimmed low-noise offset has an rms of 9.5 mV over 16 samples, one sample beyond the trim
        range, and the low-power offset carries a systematic part of about 15 mV.
      - serious
-     - Input pair of pfet 16/0.18 and lvt nfet 8/0.8 (about 9 um2 of gate area against 1.1), sized within
-       the input capacitance budget because the pmos is on and the nmos off in reset. Symmetric detection
-       NAND and a dummy steering switch for the fixed trim unit. Trim units, steering switches and resets
-       repeated with the unit count.
-     - Trim bench, 16 samples at typical, 0 and 70 C (table in the comparator note); comparator trim
-       sweep; comparator input capacitance bench: 34.5 fF at 0.9 V.
+     - Redrawn comparator with an input pair of pfet 16/0.18 and lvt nfet 8/0.8, a symmetric detection
+       NAND and a trim repeated with its unit count (redrawn comparator document). It is not in the
+       product yet, because the whole ADC converts wrongly with it.
+     - Open. Redrawn comparator, trim bench over 2 samples at 0 and 70 C: 0.2 to 1.1 mV after trim,
+       1.2 to 3.5 mV low-power; its trim sweep is monotonic with steps of 0.92 to 1.07 mV. First-cut
+       comparator: rows offset_ln_trimmed and offset_lp_trimmed of the CI run (pending).
    * - C5
      - No self-trigger at the slow corner, even at 100 mV.
      - serious
-     - Detection devices on their own sense nodes, output reset that keeps the FIA's output level within
-       its swing at every corner, Cr1 sized for the slow corner.
-     - Energy bench at typical, slow and fast: fires at 60 mV and not at 25 mV of either sign.
+     - Redrawn comparator: detection devices on their own sense nodes, an output reset that keeps the
+       FIA's output level within its swing at every corner, Cr1 sized for the slow corner.
+     - Open for the product. Redrawn comparator, energy bench at typical, slow and fast: fires at 60 mV
+       and not at 25 mV of either sign. The first cut does not fire at 60 mV at the slow corner.
    * - C6
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
@@ -143,17 +146,16 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: @SLOW@.
    * - C7
      - The schematic was written by a script, and the comparator note quoted runs without committed
-       benches.
+       benches; three set-up commands; the main job took about an hour.
      - minor
-     - The script and its Makefile rule are deleted; xschem/comparator.sch is the source. Every figure
-       in the comparator note names a committed bench.
-     - make netlists; doc/comparator.md.
+     - The script and its Makefile rule are deleted and xschem/comparator.sch is the source. Figures
+       without a committed bench are dropped. `make typical` and `make test` each install what they
+       need.
+     - README and the comparator documents.
    * - C8
      - latch_tail, tail_stack, head and tail had no reset, so the state before a decision followed the
        previous one.
      - moderate
-     - Every inner node is reset while start is low: head, tail and the outputs to vdd_fia, the latch
-       tail, inner and sense nodes to vdd, helpers, load nodes and trim middle nodes to their levels,
-       with 1 um devices where a node swings far.
-     - Comparator offset-after-decision bench at typical, 3 ns of reset: +0.0500 mV after +300 mV and
-       +0.0500 mV after -300 mV.
+     - Redrawn comparator: every inner node is reset while start is low. Not in the product yet.
+     - Open for the product. Redrawn comparator, offset-after-decision bench at typical with 3 ns of
+       reset: +0.0500 mV after +300 mV and +0.0500 mV after -300 mV.

@@ -157,7 +157,7 @@ The two boost capacitors take 128 um2 of MIM. With the thirteen small devices an
 ## Known gaps
 
 - Only the process section was switched for the slow and fast runs of the delay generator and the capacitor array. The res and cap high and low sections were not applied.
-- The sampling switch testbench drives en and enb from ideal 1 ns ramps, not from the logic's clkinv_4 and clkbuf_4, and the whole ADC has not been run with the bootstrapped switch.
+- The sampling switch testbench drives en and enb from ideal 1 ns ramps, not from the logic's clkinv_4 and clkbuf_4. The whole ADC runs with the bootstrapped switch in every whole-ADC bench, whose figures are in the README.
 - The capacitor array testbench still loads top with 24 fF for the tgate, which now adds under 3 fF.
 - At the fast corner the sampling switch exceeds 1.98 V by up to 45 mV for under 1 ns at each rising en.
 - The delay generator's poly resistor is 1400 um long, which takes a large part of the 1500 um2 budget for the tgates and the delay generator together. A shorter resistor raises the bias current and the power.

@@ -2,7 +2,7 @@
 
 The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch whose cross-connected input devices detect the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode and is decided by trig.
 
-The schematic xschem/comparator.sch is written by scripts/comparator_schematic.py from its device list, which carries the reason for each size. Edit the list and run `make xschem/comparator.sch`.
+This is the first-cut comparator, which the ADC instantiates. Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. A redrawn comparator that meets its block benches but not yet the whole ADC is described in the redrawn comparator document.
 
 ## Operation
 
@@ -24,7 +24,7 @@ When ln_en rises first, Cr2 (freshly charged) joins Cr1, the low-noise loads Cp2
 
 ## Results
 
-All figures are from the schematic netlist (no layout yet). The block runs used the testbenches in /work/runs, which drive ln_en and trig from sources at the delay generator's measured times; the sign-off benches energy and noise use the delay generator itself.
+All figures are from the schematic netlist (no layout yet) and were printed by the sign-off benches energy and noise, which use the delay generator itself, and by the comparator trim sweep in benches/blocks, with the first-cut comparator.
 
 | Figure | Typical | Slow | Fast | Run |
 | --- | --- | --- | --- | --- |
@@ -36,7 +36,6 @@ All figures are from the schematic netlist (no layout yet). The block runs used 
 | Trim step (mV a code) | 1.014 | | | trim sweep, 27 C |
 | Trim weight at 0 C, 70 C against 27 C | +5.0%, -5.5% | | | trim sweep, 1.8 V |
 | Trim weight at 1.62 V against 1.8 V | +25% | | | trim sweep, 27 C |
-| Offset at code 16, no mismatch (mV) | 0.15 | 0.83 | | offset bisection |
 
 ## Open items
 

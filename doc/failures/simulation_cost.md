@@ -2,17 +2,30 @@
 
 The first whole ADC had about 2,200 transistors, 1,926 of them in the hd cells of the logic, and cost 120 to 150 CPU-s a simulated microsecond, so a 16-conversion sine took about an hour at each corner. The logic's 44 flip-flops were 62% of its transistors.
 
-The logic now has 1,052 transistors (128 cells, 11 of them flip-flops), against 273 in the analog blocks. Every transient deck of the whole ADC or its front end sets `.option klu bypass=1`. KLU is not set in the sign-off configuration, because it breaks .noise. The step stays capped at 0.5 ns in the whole-ADC decks.
+The logic now has 1,052 transistors (128 cells, 11 of them flip-flops), against 273 in the analog blocks. Every transient deck of the whole ADC or its front end sets `.option klu bypass=1`. KLU is not set in the sign-off configuration, because it breaks .noise.
 
-The capture deck (three conversions, 3.2 us, typical) was run with the same netlist under four settings. The codes are the three conversions of +452 mV, -601 mV and -601 mV.
+## Step size
 
-| Solver, step cap | Codes | Decisions against the 0.5 ns KLU run | ngspice analysis time |
+The capture deck (three conversions, 3.2 us, typical, first-cut comparator and transmission gate) was run with the same netlist under these settings. The codes are the three conversions of +452 mV, -601 mV and -601 mV.
+
+| Solver, step | Codes | Decisions against the first row | ngspice analysis time |
 | --- | --- | --- | --- |
-| KLU with bypass, 0.5 ns | 712, 245, 245 | reference | 178 s, 7,982 time points, 35,381 iterations |
-| SPARSE, 0.5 ns | 712, 245, 245 | all 33 equal | 334 s |
-| KLU with bypass, 1 ns | 711, 179, 243 | several lost | 109 s |
-| KLU with bypass and chgtol 1e-15, 1 ns | not read | a decision not resolved | 177 s |
+| KLU with bypass, 0.5 ns cap | 712, 245, 245 | reference | 178 s, 7,982 time points, 35,381 iterations |
+| SPARSE, 0.5 ns cap | 712, 245, 245 | all 33 equal | 334 s |
+| KLU with bypass, 1 ns cap | 711, 179, 243 | several lost | 109 s |
+| KLU with bypass and chgtol 1e-15, 1 ns cap | | a decision not resolved | 177 s |
+| KLU with bypass and trtol 2, 2 ns cap | | a decision not resolved | 255 s |
 
-So the solver no longer changes a single decision at a 0.5 ns cap, but a 1 ns cap does. In the 1 ns run a slow self-triggered decision (decision 4 of +452 mV, residue 55.7 mV) regenerated over several nanoseconds, and the latch firing, the flag capture, start falling and the comparator's reset all fell within one 0.8 ns time step, so the run is not a circuit result. A tighter chgtol did not let the error control see that event, and a larger trtol at a 2 ns cap did not either, so the 0.5 ns cap stays. Of the analysis time, 72% is spent loading the device models and 12% factoring the matrix, and 4.4 Newton iterations are taken per time point.
+So the solver no longer changes a single decision at a 0.5 ns cap, but a 1 ns cap does. In the 1 ns run a slow self-triggered decision (decision 4 of +452 mV, residue 55.7 mV) regenerated over several nanoseconds, and the latch firing, the flag capture, start falling and the comparator's reset all fell within one 0.8 ns time step. A tighter chgtol or trtol did not let the error control see that event. Each variant is the capture deck with its `.option klu bypass=1` line or its `tran` line changed as the table says.
 
-The convert bench at typical (16.35 us) took 926 s of CPU with four other ngspice runs on the machine, which is 57 CPU-s a simulated microsecond. The capture run above, on a quieter machine, gives 55 CPU-s a microsecond for its analysis alone. Both are above the 40 CPU-s a microsecond that the plan budgets. About 550 of the 2,300 time points a microsecond fall in the 150 ns of a conversion and take most of the iterations, and the rest are tracking and the wait for the next clock.
+Of the analysis time, 72% is spent loading the device models and 12% factoring the matrix, and 4.4 Newton iterations are taken per time point. Only about 550 of the 2,300 time points a microsecond fall in the 150 ns of a conversion, and the rest are tracking and the wait for the next clock, where nothing switches. The whole-ADC decks therefore keep the step near 0.5 ns only while a conversion runs. A behavioural source in the fixture, which loads only its own capacitor, carries a 350 MHz tone while clk and done are both low, and the error control keeps the step short to follow it. Elsewhere the step may grow to 5 ns. With the bootstrapped switch, the same capture deck gives 707, 251 and 250 with the 0.5 ns cap throughout and 708, 251 and 251 with the paced step, where decision 9 of the first conversion, at a residue of 0.6 mV, goes the other way and the code moves by 1 LSB. These took 205 s and 120 s of CPU.
+
+## Cost
+
+| Run | CPU | Simulated | CPU-s a microsecond |
+| --- | --- | --- | --- |
+| Convert bench, typical, 0.5 ns cap, transmission gate, four other runs on the machine | 926 s | 16.35 us | 57 |
+| Convert bench, typical, paced step | 733 s | 16.35 us | 44.8 |
+| Convert bench, slow, paced step | 777 s | 16.35 us | 47.5 |
+
+These are above the 40 CPU-s a microsecond that the plan budgets, after three attempts: the smaller logic with KLU, a coarser step with tighter error control, and the paced step. Each convert run stays under 15 minutes. The trim bench's front end paces its step the same way, at about 0.05 ns from trig until valid, because the latch resolves within a fraction of a nanosecond and coarse steps can move a forced decision by millivolts.

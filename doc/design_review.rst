@@ -105,7 +105,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        decision armed only once the comparator is idle, start derived from the decision that
        listens, so no setup or hold window remains.
      - Capture bench at typical (row capture, every decision read from the transient); logic
-       testbench in Icarus on RTL and gates; @CAPTURE@
+       testbench in Icarus on RTL and gates; run in CI: no decision against its residue, codes 707, 251 and 251.
    * - C2
      - Unclocked flip-flops change state, and the same deck gives other codes under another linear
        solver, because the hd cell netlists carry no capacitance.
@@ -114,13 +114,13 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        written by the netlist converter.
      - Capture deck under KLU and SPARSE at a 0.5 ns cap: the same 33 decisions and codes. At a 1 ns
        cap the codes differ, because a slow self-triggered decision completes within one time step;
-       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench: @WAKE@
+       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench in CI: error 0 LSB at every corner, but at fast one settled conversion differs by 4 LSB (pending).
    * - C3
      - 120 to 150 CPU-s a simulated microsecond, 92% of it in the logic; CI 55 minutes.
      - serious
      - Logic of 1,052 transistors (from 1,926), KLU with bypass in the transient decks, the step
        paced at about 0.5 ns only while a conversion runs.
-     - Convert bench at typical: @COST@ CPU-s a microsecond against 40, not met (pending). CI wall
+     - Convert bench at typical: 44.8 CPU-s a microsecond against 40, not met (pending). CI wall
        time in the README.
    * - C4
      - The untrimmed low-noise offset has an rms of 9.5 mV over 16 samples, one sample beyond the trim
@@ -143,7 +143,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
      - Bootstrapped nfet_01v8_lvt with a small pfet in parallel.
-     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: @SLOW@.
+     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: 10.06 bits in CI.
    * - C7
      - The schematic was written by a script, and the comparator note quoted runs without committed
        benches; three set-up commands; the main job took about an hour.

@@ -23,9 +23,24 @@ vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
 
 Every figure below comes from the schematic netlists (no layout and no model yet). "CI" is the whole sign-off run of `.ci/run` on a clean clone of the commit named in the last paragraph of this section, with the bench named after the comma. The other runs are testbenches in benches/blocks, named in the block documents.
 
-@RESULTS@
+| Figure | Limit | Typical | Slow | Fast | Run |
+| --- | --- | --- | --- | --- | --- |
+| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.838 | 10.059 | 4.663 | CI, convert |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 30.56 | 24.39 | 38.41 | CI, convert |
+| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | CI, wake |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.557 | CI, sleep |
+| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.0, 0.0, 0.5 | | | CI, agree |
+| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 707, 251, 251) | | | CI, capture |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.237 | 0.321 | 0.244 | CI, energy |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 16.9 | 35.3 | 15.3 | CI, energy |
+| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.129 | | CI, noise |
+| Low-noise offset after trim, worst of 13 of 16 samples, 0 and 70 C (mV) | at most 2 | 2.031, 1.094 | | | CI, trim |
+| Low-power offset, worst of 13 of 16 samples, 0 and 70 C (mV) | at most 37.5 | 59.8, 35.2 | | | CI, trim |
+| Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | tgate bench |
+| Convert bench cost (CPU-s a simulated us) | 40 (plan) | 44.8 | 47.5 | | convert bench, timed |
+| Model SNDR (dB) | at least 56 | not built | | | |
 
-@STATUS@
+The sign-off run ends SIGNOFF OPEN. The ADC converts right at typical and slow, the agreement with the noiseless model, the wake-up error, power, power-down current, energy ratio and noise are met, and every decision of the capture pairs follows its residue. The fast corner misses the ENOB row, because two of its 16 codes lie 28 and 35 LSB off. The first-cut comparator is still in the product: three of its 16 mismatch samples lie beyond the trim range, its low-power offset exceeds the redundancy range in the worst samples, and its self-trigger does not fire at 60 mV at typical and slow. A redrawn comparator meets its own benches but converts wrongly in the whole ADC, so it is kept beside the product (doc/comparator_redrawn.md). Every open row is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 0571aad, whose circuits and benches are those of this commit.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -45,7 +60,7 @@ Run the measurement, model and logic tests (the command that CI runs):
 make test
 ```
 
-Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. @CITIME@
+Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,733 s (29 minutes), most of it the 32 trim runs and the three 16-conversion sine transients of about 13 minutes each; a machine with fewer cores will take proportionally longer.
 
 ## Blocks
 
@@ -53,7 +68,7 @@ Both commands install the pinned Python packages of requirements.txt first. `mak
 | --- | --- | --- |
 | tgate | xschem/tgate.sch | bootstrapped nfet_01v8_lvt 3 um on a 133 fF MIM boost capacitor, with a pfet_01v8 1 um in parallel (doc/blocks.md) |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref (doc/blocks.md) |
-| comparator | xschem/comparator.sch | FIA, sense-node self-trigger, forced StrongARM latch, 5-bit trim (doc/comparator.md) |
+| comparator | xschem/comparator.sch | first-cut FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md); the redrawn candidate is xschem/comparator_redrawn.sch (doc/comparator_redrawn.md) |
 | delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only (doc/blocks.md) |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_delay.sv | set-reset decision flags, arming latches, settling delay, redundancy decode and output register, 128 hd cells built by `make logic` (doc/logic.md) |
 | westfold_sar | spice/westfold_sar.spice | the top, with vdd_fia tied to vdd |

@@ -28,12 +28,11 @@ All figures are from the schematic netlist (no layout yet) and were printed by t
 
 | Figure | Typical | Slow | Fast | Run |
 | --- | --- | --- | --- | --- |
-| Preamplifier energy, 100 mV over 0.5 mV | 0.242 | 0.248 | 0.234 | energy bench |
-| Low-noise decision at 0.5 mV (ns from start) | 16.7 | 35.3 | 15.7 | energy bench |
-| Self-fires at 70 mV, 40 mV | yes, no | no, no | yes, no | energy bench |
-| FIA energy, 0.5 mV decision (fJ) | 846 | 589 | 1241 | energy bench |
-| Low-noise input noise (mV rms, 70 C) | | 0.129 | | noise bench, 10.7 ns integration |
-| Trim step (mV a code) | 1.014 | | | trim sweep, 27 C |
+| Preamplifier energy, 100 mV over 0.5 mV | 0.237 | 0.321 | 0.244 | energy bench, CI run |
+| Low-noise decision at 0.5 mV (ns from start) | 16.9 | 35.3 | 15.3 | energy bench, CI run |
+| Self-fires at +25, -25, +60, -60, +100 mV | no, no, no, no, yes | no, no, no, no, no | no, no, yes, yes, yes | energy bench, CI run |
+| Low-noise input noise (mV rms, 70 C) | | 0.129 | | noise bench, CI run |
+| Trim step (mV a code) | 1.014 | | | trim sweep before the redraw, 27 C |
 | Trim weight at 0 C, 70 C against 27 C | +5.0%, -5.5% | | | trim sweep, 1.8 V |
 | Trim weight at 1.62 V against 1.8 V | +25% | | | trim sweep, 27 C |
 

@@ -72,4 +72,4 @@ The netlist has 128 cells and 1,052 transistors (`make logic`, `build/logic/sar_
 
 `tests/logic/sar_logic_tran.sp` at typical converts 100.3 LSB to the expected 612. The tgates open 2.5 ns before the first start, start stays low for 4.4 to 5.2 ns between decisions, and done rises 110 ns after the tgates open with its behavioural comparator (2.4 ns low-power, 6.2 ns low-noise decisions).
 
-In the whole ADC at typical, the capture bench (`benches/capture.sp`) converts +452 mV and then -601 mV twice. Every decision is read from the transient together with the differential top-plate voltage at its start, and the codes are 712, 245 and 245, each equal to the decode of its decisions, with no decision against a residue beyond the comparator's offset.
+In the whole ADC at typical, the capture bench (`benches/capture.sp`) converts +452 mV and then -601 mV twice. Every decision is read from the transient together with the differential top-plate voltage at its start, and the codes are 707, 251 and 251 in the CI run with the bootstrapped sampling switch (712, 245 and 245 with the earlier transmission gate), each equal to the decode of its decisions, with no decision against a residue beyond the comparator's offset.

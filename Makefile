@@ -6,7 +6,7 @@ LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/adc.toml
 
-.PHONY: all netlists logic deps typical test signoff clean
+.PHONY: all netlists logic deps typical test signoff crossings clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -29,6 +29,10 @@ test: all deps
 # Run the whole sign-off
 signoff: all
 	signoff run $(CONFIG)
+
+# Run the block benches at the crossing corners, outside CI
+crossings: all
+	bash benches/crossings/run.sh
 
 # Netlist one leaf schematic
 # xschem needs a ~/.xschem folder and in-memory undo when several run at once.

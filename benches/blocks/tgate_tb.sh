@@ -3,7 +3,7 @@
 set -e
 corner=${1:-slow}
 case $corner in
-  typical|slow|fast) ;;
+  typical|slow|fast|fast_low_supply|fast_passives_high|slow_passives_low) ;;
   *) echo "tgate_tb: corner must be typical, slow or fast, not $corner" >&2; exit 2 ;;
 esac
 cd "$(dirname "$0")"

@@ -1,44 +1,101 @@
 # Comparator
 
-The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch whose cross-connected input devices detect the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode and is decided by trig.
+The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch, with a pair of cross-connected detection devices that sense the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode, where the larger reservoir, the larger loads and the trim capacitors are switched in, and trig forces the latch.
 
-This is the first-cut comparator, which the ADC instantiates. Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. A redrawn comparator that meets its block benches but not yet the whole ADC is described in the redrawn comparator document.
+Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. It replaced the first-cut comparator, whose input pair was about ten times too small in area for the offset target, whose self-trigger did not fire at the slow corner, and whose inner nodes floated in reset (design failure notes on the first-cut comparator and on the redrawn comparator in the ADC). The drawn layout is described in the comparator layout section below.
+
+## Ports
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| inp, inn | input | top plates of the two arrays |
+| start | input | low resets the comparator, rising starts a decision |
+| lp_en | input | high enables the self-trigger (decisions 1 to 5) |
+| ln_en, trig | input | from the delay generator: low-noise mode, then the forced decision |
+| trim4 to trim0 | input | offset trim, offset binary, code 16 in the middle |
+| outp, outn | output | both low in reset, one rises with the decision; each drives about 35 fF |
+| valid | output | rises two gates after outp or outn; drives about 10 fF |
+| vdd_fia | supply | the FIA's own supply, tied to vdd in the top |
+| vdd, vss | supply | |
 
 ## Operation
 
-While start is low, Cr1 and Cr2 are charged across vdd_fia and vss and disconnected from the FIA, the outputs fa and fb are held at vss, their helper capacitors are charged to vdd_fia, the trim units are held at vss and the latch nodes are precharged high. No static path exists.
+While start is low, head, tail and both FIA outputs are held at vdd_fia, so neither inverter conducts whatever the top-plate voltage. The output helpers, the low-noise load nodes with the trim units, and the middle nodes of the trim units are held at vss, and the low-noise load helpers at vdd_fia. Cr1 and Cr2 are recharged across vdd_fia and vss. The latch nodes, the latch's inner nodes, the latch tail and the two sense nodes are precharged to vdd. No node is left floating and no path conducts, so the comparator draws only leakage in reset.
 
-When start rises, each output joins its helper and the pair shares charge to about 0.8 V, and Cr1 is switched across the inverters (low-power mode, load Cp1). Each latch node has an nfet_01v8_lvt device with its gate on one FIA output and its source on the other. When the amplified difference passes its threshold, that device pulls its latch node down, the NAND of the latch nodes asserts, and with lp_en high the latch tail turns on. As soon as either output rises, run falls and disconnects both reservoirs, so a large input costs only Cr1's charge.
+When start rises, each output shares its charge with its helper and comes down to about half the supply. Three gates later Cr1 is switched across head and tail, and the FIA integrates on Cr1 with the outputs and helpers as its load (low-power mode). Each detection device has its gate on one FIA output and its source on the other. Once the FIA's differential output passes its threshold, it discharges its sense node. With lp_en high, the symmetric NAND of the sense nodes fires the latch tail, the forced pair resolves the latch from the same outputs, and outp or outn rises. As soon as either output is high, run falls and disconnects the reservoirs, so a large input costs only part of Cr1's charge and never touches Cr2.
 
-When ln_en rises first, Cr2 (freshly charged) joins Cr1, the low-noise loads Cp2 join the outputs (again a vss half with a vdd_fia half), and the five trim groups and one fixed unit join the outputs. A unit of a high bit joins fa, a unit of a low bit joins fb, and the fixed unit always joins fb, so the net charge is proportional to code minus 16. trig then turns on the latch tail. The forced pair sits under the cross-coupled nmos, so the latch current passes through the devices that the FIA drives.
+If the latch has not fired when ln_en rises, Cr2 (freshly charged) joins Cr1, and each output joins its low-noise load node and load helper. Each trim group is steered statically to fa_load for a high bit and to fb_load for a low one, and one fixed unit always goes to fb_load, so the differential charge that the units take from the outputs is proportional to the code minus 16. trig then turns on the latch tail. The forced pair sits under the cross-coupled nmos, so the latch current passes through the devices that the FIA drives.
+
+The trim acts in low-noise mode only, so the low-power offset is the untrimmed one. Its weight follows the low-noise gain, which moves little with temperature because most of the charge is integrated in moderate inversion.
+
+Note that the output level after the helper share follows the supply and the thresholds. The FIA can only produce a difference of twice the distance from that level to head or tail, so the helper size and the pmos length were chosen together to keep the self-trigger between 25 and 60 mV at all three corners (see the design failure note on the self-trigger corners).
+
+## Sizes
 
 | Device group | Size | Reason |
 | --- | --- | --- |
-| FIA pmos, nmos | 4/0.15 pfet, 2/0.25 lvt nfet | low-power gain against about 25 fF of input load; lvt for headroom at 1.62 V |
-| Cr1, Cr2 | 12 and 13.5 um MIM (about 300 and 370 fF) | Cr1 sets the self-trigger level; Cr2 sets the trim step and the noise |
-| Cp1, helper | 1 um and 2.2 um MIM | minimum load for low-power gain; helper sized to the node's parasitics for a mid-supply reset |
-| Cp2, helper | 5 um and 5.5 um MIM | keeps the outputs in range until trig |
-| trim units | 1 um MIM (2.6 fF), binary 1 to 16, plus one fixed | 1.0 mV a code at typical |
-| noise-critical-moment devices | 2/0.15 lvt nfet | lowest threshold the kit offers |
-| forced pair | 2/0.15 lvt nfet | drive at the slow corner |
+| FIA pmos | pfet 16/0.18, 2 fingers | offset sigma; it is on in reset, so its area costs most of the input capacitance; L 0.18 keeps head high at the fast corner |
+| FIA nmos | lvt nfet 8/0.8, 2 fingers | offset sigma; it is off in reset, and long and narrow it adds little input capacitance; lvt for headroom at 1.62 V |
+| Cr1 | 16 um MIM, about 520 fF | low-power gain for a self-trigger under 60 mV at the slow corner |
+| Cr2 | 9.4 um MIM, about 180 fF | low-noise charge for a trim step of 1.0 mV |
+| output helpers | 4.4 um MIM, about 41 fF | output level after the share |
+| low-noise load helpers | 4.5 um MIM, about 43 fF | output level after the trim units join |
+| trim unit | two 1 um MIM in series, about 1.3 fF | half the charge of the kit's smallest MIM, so Cr2 stays small |
+| trim groups | units, steering switches and middle-node resets repeated 1, 2, 4, 8, 16 times (mult) | binary parasitics, so the steps stay even |
+| reset devices of head, tail, outputs, helpers, load nodes, latch tail | 1 um | settle within a 3 ns reset |
+| recharge switches, reservoir switches | 2 um; 4 um pfet to head, 2 um nfet to tail | recharge within the reset; little drop |
+| detection devices | lvt nfet 4/0.15 | lowest threshold the kit offers; each discharges a small sense node of its own |
+| forced pair | lvt nfet 8/0.15 | drive from the low output level at the slow corner; its offset is divided by the low-noise gain |
+| cross-coupled pair | 1 um | regeneration after trig |
+| latch tail | nfet 0.5/1 | slow onset, so the forced pair sets the imbalance before the cross-coupled pair regenerates (see the design failure note on the redrawn comparator in the ADC) |
+| first output stage | nfet 1.0, pfet 0.42 | switches near 0.5 V, so a latch node that has only started to fall passes no runt to the logic |
+| later output stages | 0.84/1.68, 2/4 | 35 fF of logic on outp and outn |
 
 ## Results
 
-All figures are from the schematic netlist (no layout yet) and were printed by the sign-off benches energy and noise, which use the delay generator itself, and by the comparator trim sweep in benches/blocks, with the first-cut comparator.
+The figures below are from the schematic netlist. The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times. Every figure here was run on the schematic of this document, with the 0.5/1 latch tail and the low-threshold first output stage. The figures of the drawn comparator are in the layout section, and the sign-off figures of the README come from the CI run that it names.
 
-| Figure | Typical | Slow | Fast | Run |
+| Figure | Typical | Slow | Fast | Bench |
 | --- | --- | --- | --- | --- |
-| Preamplifier energy, 100 mV over 0.5 mV | 0.237 | 0.321 | 0.244 | energy bench, CI run |
-| Low-noise decision at 0.5 mV (ns from start) | 16.9 | 35.3 | 15.3 | energy bench, CI run |
-| Self-fires at +25, -25, +60, -60, +100 mV | no, no, no, no, yes | no, no, no, no, no | no, no, yes, yes, yes | energy bench, CI run |
-| Low-noise input noise (mV rms, 70 C) | | 0.129 | | noise bench, CI run |
-| Trim step (mV a code) | 1.014 | | | trim sweep before the redraw, 27 C |
-| Trim weight at 0 C, 70 C against 27 C | +5.0%, -5.5% | | | trim sweep, 1.8 V |
-| Trim weight at 1.62 V against 1.8 V | +25% | | | trim sweep, 27 C |
+| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.419 | 0.412 | 0.437 | energy |
+| FIA energy at 100 mV, 0.5 mV (fJ) | 397, 948 | 259, 628 | 600, 1374 | energy |
+| Low-noise decision at 0.5 mV, from start (ns) | 17.7 | 26.1 | 16.1 | energy |
+| Self-fires at +25, -25, +60, -60 mV | no, no, yes, yes | no, no, yes, yes | no, no, yes, yes | energy |
+| Low-noise input noise at 70 C, estimate (mV rms) | | 0.121 | | noise, 10.65 ns integration |
+| Trim weight at 27 C, 1.8 V (mV a code) | 0.969 | | | comparator trim sweep |
+| Trim steps over all 31 codes (mV) | 0.964 to 0.977, monotonic | | | comparator trim sweep |
+| Trim range, codes 0 and 31 (mV) | +15.51, -14.53 | | | comparator trim sweep |
+| Trim weight at 0 C, 70 C against 27 C | +2.2%, -2.0% | | | comparator trim sweep |
+| Trim weight at 1.62 V, 1.98 V against 1.8 V | +9.9%, -4.7% | | | comparator trim sweep |
+| Offset after +300 mV and after -300 mV, 3 ns reset (mV) | +0.0012, +0.0012 | | | comparator offset after a decision |
+| Input capacitance in reset, top plate at 0.6, 0.9, 1.2 V (fF) | 38.9, 34.5, 26.7 | | | comparator input capacitance |
+| One conversion's 11 decisions, FIA and vdd (pJ) | 8.08 + 7.94 | | | comparator conversion |
+| Power at 1 MS/s, FIA and latch (uW) | 16.0 | | | comparator conversion |
+
+The trim weight rises by 9.9% at 1.62 V. The largest untrimmed low-noise offset of the 16 samples is 7.66 mV, so the trim's error over supply is at most half a step (0.48 mV) plus 9.9% of 7.66 mV (0.76 mV), 1.24 mV against the 2 mV of the specification.
+
+Offsets of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 C (`signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`):
+
+| Offset, worst of 16 samples (mV) | Before trim | After trim |
+| --- | --- | --- |
+| Low-noise mode | 7.66 (sigma 1.92) | 1.09 |
+| Low-power mode | 7.03 | 7.03 |
+
+## Testbenches
+
+| Bench | Command | What it prints |
+| --- | --- | --- |
+| energy | `signoff sim signoff/adc.toml energy --corner NAME -j 1` | energy, decision time and self-firing of 100 mV, 0.5 mV, then plus and minus 25 and 60 mV back to back; trigger_in_window, ratio, decision_ns |
+| noise | `signoff sim signoff/adc.toml noise --corner slow -j 1` | low-noise input noise at 70 C from .noise at mid-integration |
+| trim | `signoff sim signoff/adc.toml trim --corner typical -j 2` | trim code, offsets before and after trim in both modes, 16 samples at 0 and 70 C (about 3 hours) |
+| comparator trim sweep | `python3 comparator_trim.py` in benches/blocks | offset at every code, the steps, and the weight at 0 and 70 C and 1.62 and 1.98 V (about 8 minutes) |
+| comparator offset after a decision | `python3 comparator_history.py` in benches/blocks | the offset bisected once after a +300 mV and once after a -300 mV decision |
+| comparator input capacitance | `ngspice -b comparator_input.sp` in benches/blocks | input capacitance in reset at three top-plate levels |
+| comparator conversion | `ngspice -b comparator_tb.sp` in benches/blocks | the 11 decisions of one conversion, their energy, and the power at 1 MS/s |
+| comparator reset current | `ngspice -b comparator_reset.sp` in benches/blocks | supply current with start low at ff, 1.98 V, 70 C |
 
 ## Open items
 
-- The self-trigger level lies between 40 and 70 mV at typical and fast, and above 100 mV at the slow corner, against the planned 25 to 60 mV at every corner. The energy ratio still holds at slow, because a 100 mV decision resolves within 1.2 ns of ln_en there.
-- The 0.5 mV decision at the slow corner takes 35 ns from start in the energy bench, against the stretch goal of 30 ns.
-- The trim weight rises 25% at 1.62 V. With half a step and the largest correction of 6.3 mV that is 2.1 mV, just over the 2 mV budget at the low supply. It holds at 1.8 V over 0 to 70 C.
-- Mismatch has been run only through the trim bench.
+- The power at 1 MS/s is 16.0 uW at typical against about 5 uW planned. About 8 pJ a conversion is switching in the vdd domain (control, latch, reset gates and the 35 fF output loads), and the FIA takes about 0.36 pJ for a self-fired decision and 0.94 pJ for a low-noise one. Cr1 (520 fF) is sized for the slow corner's self-trigger. Disconnecting the output helpers once the outputs have shared down raised the low-power gain in a trial, which would let Cr1 shrink, but it makes the output level depend on gate delays and was not taken.
+- The trim range reaches -14.53 mV at code 31 against 15 mV, because the step is 0.97 mV. The largest untrimmed offset of the 16 samples is 7.66 mV, well inside it.
+- The self-trigger level is bracketed between 25 and 60 mV by the energy bench at each corner. Its exact value at each corner is not printed by a committed bench.

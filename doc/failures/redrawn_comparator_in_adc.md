@@ -1,7 +1,9 @@
-# Whole ADC: the redrawn comparator converts wrongly
+# Whole ADC: the latch decided within one time step
 
-The redrawn comparator (doc/comparator_redrawn.md) meets its block benches at every corner: the energy ratio, a self-trigger between 25 and 60 mV, trimmed offsets of 0.2 to 1.1 mV over two mismatch samples, and the offset after a positive and after a negative decision. In the whole ADC it did not. The sign-off run of `.ci/run` on the commit that held it (stopped before the trim rows had finished) gave an ENOB of 8.04 bits at typical, 10.74 at slow and 4.57 at fast, an agreement of 0.50 to 3.67 LSB rms over the four segments, and wake codes of 584, 582, 613 and 607 at fast.
+The redrawn comparator met its block benches at every corner, but in the whole ADC it gave 8.04 bits at typical and 4.57 at fast (a stopped sign-off run), and the capture deck at fast read eight decisions against their residue (codes 722, 287 and 237, repeat 50 LSB). The wrong decisions were low-noise decisions with residues of 14 to 23 mV, of either sign, and some decisions ended with no output at all.
 
-The capture deck at fast shows the failure. One decision with a residue of -4.9 mV kept start high for 15 ns, and it ended without either outp or outn crossing half the supply, so a flag was set by an output that had not regenerated. Pacing the step at about 0.05 ns from trig until valid did not change the wake codes at fast, so the cause is in the circuit and not in the step size. It has not been found yet. The 3 to 5 ns for which the logic holds start low between decisions, against the 3 ns of reset in the block bench, and the outputs' level while the latch resolves are the first things to examine.
+The FIA outputs held the right sign at trig in every wrong decision (0.20 to 0.33 V between fa and fb). The latch went the other way because it fired within a single time step. Its 4 um tail pulled latch_tail from 1.66 V to 0.09 V in under 0.35 ns, and trig comes from the delay generator, not from a source, so the simulator placed no breakpoint at its edge and stepped across the whole regeneration. The forced pair's drive then competed with the charge that the floating pair nodes had picked up from the FIA outputs (pair_a and pair_b at 1.56 and 1.67 V before firing), and the result of the step decided. The same comparator alone, driven by sources with 0.2 ns edges, decided right at a 0.5 ns and a 0.02 ns cap, and the whole ADC at a fixed 0.05 ns cap converted the first capture sample right, so the circuit's decision was right and the whole-ADC transient was not.
 
-The first-cut comparator therefore stays in the product, and the redrawn schematic is kept as xschem/comparator_redrawn.sch.
+Pacing the step near trig did not help reliably, because a paced window that opens on the delay generator's own nodes still let the step across the edge grow. The fix is in the circuit: the latch tail is now 0.5/1 um, so latch_tail falls over about a nanosecond, the forced pair sets the imbalance before the cross-coupled pair regenerates, and the error control takes several steps through the decision. With it the capture deck reads every decision right at all three corners (codes 709, 248, 248 at typical, 708, 250, 250 at slow and 712, 246, 246 at fast, `signoff sim signoff/adc.toml capture`). The energy ratio rose from 0.38 to 0.41 at typical and from 0.39 to 0.43 at fast, and the low-noise decision at the slow corner takes 25.4 ns (energy bench), inside the 30 ns of the stretch row.
+
+The first-cut comparator, whose latch tail was also fast, is retired with this change.

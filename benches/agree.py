@@ -74,10 +74,10 @@ wrdata agree.txt {bits}
 """
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, bench="agree"):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    print(f"agree: running {path.name}", flush=True)
+    print(f"{bench}: running {path.name}", flush=True)
     return session.batch(path.name, folder, f"{name}.log")
 
 
@@ -87,6 +87,20 @@ def printed(text, name):
         if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
             return float(words[2])
     raise measure.MeasureError(f"ngspice printed no {name}")
+
+
+def array_parasitic(folder, header, cells, vdd, vref, bench="agree"):
+    """Capacitance of each array group from the netlist, and the top-plate parasitic from the step of move 1 in a block run."""
+    text = run(GAIN_DECK.format(header=header, cells=cells, vdd=vdd, vref=vref), folder, "gain", bench)
+    step = printed(text, "step_v")
+    groups, _ = netlist.array_groups(Path(cells).read_text(), corner_cap=os.environ.get("SIGNOFF_CAP", "nom"))
+    array = sum(groups.values())
+    parasitic = groups["sw_a1"] * vref / step - array
+    print(f"array_ff = {array * 1e15:.1f}")
+    print(f"top_parasitic_ff = {parasitic * 1e15:.1f}")
+    if not 0 <= parasitic < 0.5 * array:
+        raise measure.MeasureError(f"the gain run gives a top-plate parasitic of {parasitic * 1e15:.1f} fF, which is no parasitic")
+    return groups, parasitic
 
 
 def segment_inputs(segment):
@@ -118,15 +132,7 @@ def main():
     inputs = segment_inputs(segment)
 
     # Measure the array's gain in a block run
-    text = run(GAIN_DECK.format(header=header, cells=cells, vdd=vdd, vref=vref), folder, "gain")
-    step = printed(text, "step_v")
-    groups, _ = netlist.array_groups(Path(cells).read_text(), corner_cap=os.environ.get("SIGNOFF_CAP", "nom"))
-    array = sum(groups.values())
-    parasitic = groups["sw_a1"] * vref / step - array
-    print(f"array_ff = {array * 1e15:.1f}")
-    print(f"top_parasitic_ff = {parasitic * 1e15:.1f}")
-    if not 0 <= parasitic < 0.5 * array:
-        raise measure.MeasureError(f"the gain run gives a top-plate parasitic of {parasitic * 1e15:.1f} fF, which is no parasitic")
+    groups, parasitic = array_parasitic(folder, header, cells, vdd, vref)
     side = netlist.side_from_groups(groups, parasitic)
 
     # Convert the segment on transistors

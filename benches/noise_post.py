@@ -28,15 +28,22 @@ def sigma(folder, log_text):
     return measure.integrated_noise(frequency, np.abs(density), span), span, frequency, np.abs(density)
 
 
-def estimate(folder, header, cells, temp):
-    """Run the noise deck at a given temperature with sign-off's header and cells, and return the rms noise."""
+def estimate(folder, header, cells, temp, edits=(), name="noise_run"):
+    """Run the noise deck at a given temperature with sign-off's header and cells, and return the rms noise.
+
+    Each edit replaces one line of the deck's text, which must be there.
+    """
     folder = Path(folder)
     header_text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", Path(header).read_text())
     (folder / "noise_header.spice").write_text(header_text)
     body = DECK.read_text().split("\n", 1)[1]
-    deck = folder / "noise_run.sp"
+    for old, new in edits:
+        if body.count(old) != 1:
+            raise measure.MeasureError(f"the noise deck holds '{old}' {body.count(old)} times, not once")
+        body = body.replace(old, new)
+    deck = folder / f"{name}.sp"
     deck.write_text(f"* noise estimate at {temp} C\n.include \"{folder / 'noise_header.spice'}\"\n.include \"{cells}\"\n{body}")
-    return sigma(folder, session.batch(deck.name, folder, "noise_run.log"))[0]
+    return sigma(folder, session.batch(deck.name, folder, f"{name}.log"))[0]
 
 
 def main(folder):

@@ -75,13 +75,13 @@ cpace pace 0 1p
 
 
 class FrontEnd:
-    def __init__(self, folder, header, cells, vdd, vref):
-        self.folder, self.vdd, self.temp = Path(folder), vdd, None
+    def __init__(self, folder, header, cells, vdd, vref, period=REQUEST_PERIOD):
+        self.folder, self.vdd, self.temp, self.period = Path(folder), vdd, None, period
         deck = self.folder / "front_end.sp"
         deck.write_text(FRONT_END.format(header=header, cells=cells, vdd=vdd, vref=vref, sample_end=SAMPLE_END,
-                                         sample_end_edge=SAMPLE_END + 1e-9, period=REQUEST_PERIOD,
-                                         first_request=SAMPLE_END + 10e-9, dither_delay=(SAMPLE_END + 5e-9) % REQUEST_PERIOD,
-                                         request_high=REQUEST_PERIOD * 0.75))
+                                         sample_end_edge=SAMPLE_END + 1e-9, period=period,
+                                         first_request=SAMPLE_END + 10e-9, dither_delay=(SAMPLE_END + 5e-9) % period,
+                                         request_high=period * 0.75))
         self.session = Session(deck.name, self.folder, "front_end.log")
         self.session.command("set wr_singlescale\nset wr_vecnames")
 
@@ -99,14 +99,14 @@ class FrontEnd:
 
     def decide(self, requests):
         """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
-        stop = SAMPLE_END + 10e-9 + requests * REQUEST_PERIOD
+        stop = SAMPLE_END + 10e-9 + requests * self.period
         self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
         time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
-        half, found = self.vdd / 2, []
+        half, found, self.delays = self.vdd / 2, [], []
         for index in range(requests):
-            begin = SAMPLE_END + 10e-9 + index * REQUEST_PERIOD
+            begin = SAMPLE_END + 10e-9 + index * self.period
             decided = measure.crossing(time, valid, half, begin)
-            if decided > begin + REQUEST_PERIOD:
+            if decided > begin + self.period:
                 raise measure.MeasureError(f"decision {index + 1} took longer than its request")
             try:
                 switched = measure.crossing(time, ln_en, half, begin)
@@ -114,7 +114,8 @@ class FrontEnd:
                 switched = np.inf
             # Read the sign as valid rises
             higher = np.interp(decided, time, outp) > np.interp(decided, time, outn)
-            found.append((bool(higher), decided < min(switched, begin + REQUEST_PERIOD)))
+            found.append((bool(higher), decided < min(switched, begin + self.period)))
+            self.delays.append(decided - begin)
         return found
 
     def share(self, code, sigma, decisions=DECISIONS):

@@ -32,7 +32,8 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Row offset_lp_trimmed; the energy bench fires at +60 and -60 mV and not at +25 and -25 mV at
        typical, slow and fast (trigger_in_window = 1); unit test of the trim choice without a crossing.
        With lp_en low the detection devices discharge only their own sense nodes, so nothing fires before
-       trig.
+       trig. Row sndr (model bench) sweeps the low-power offset from -37.5 to +37.5 mV at every corner
+       with the measured trigger levels and judges the worst SNDR.
    * - R3
      - A floating reservoir rejects common-mode current, so a load-imbalance trim has almost no effect.
      - serious
@@ -59,9 +60,10 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The kit's edge term makes a 1.5 um unit 5.45 fF, so loads were 51% above plan and Cp over 12% of
        Ct clips the sine.
      - moderate
-     - Unit of 1.35 um (4.5, 5.7, 3.5 fF), Cp under 5% of Ct, full scale 2.4·(Ct+Cp)/Ct.
-     - Convert bench at every corner; the agreement bench reads Ct from the netlist and measures Cp in a
-       block run at its corner.
+     - Unit of 1.35 um (4.5, 5.7, 3.5 fF), Cp under 5% of Ct. With top-plate sampling Cp shrinks every
+       DAC step by Ct/(Ct+Cp), so the input full scale is 2.4·Ct/(Ct+Cp) Vpp.
+     - Convert bench at every corner; the agreement and model benches read Ct from the netlist and
+       measure Cp in a block run at their corner.
    * - R7
      - In power-down at the fast corner an open bias leaves starved stages floating and a gate at
        mid-rail.

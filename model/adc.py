@@ -1,8 +1,10 @@
 # Conversion model
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import constants
 
 # Half of each split move in units, moves after decisions 1 to 9
 HALF_UNITS = (120, 64, 32, 16, 8, 8, 4, 2, 1)
@@ -31,20 +33,32 @@ def ideal_side(unit=4.5e-15, parasitic=0.0):
 
 @dataclass
 class Comparator:
-    """Input-referred offset and noise in volts, for low-power (self-triggered) and low-noise decisions."""
+    """Input-referred offset and noise in volts, for low-power (self-triggered) and low-noise decisions.
+
+    In decisions 1 to 5 the latch fires by itself once the residue plus the low-power offset lies more than
+    trigger_high above zero or more than trigger_low below it. Every other decision runs to the forced trigger
+    in low-noise mode. Levels of zero let every early decision fire by itself, and math.inf turns one side off.
+    """
 
     offset_ln: float = 0.0
     offset_lp: float = 0.0
     noise_ln: float = 0.0
     noise_lp: float = 0.0
     rng: np.random.Generator = field(default_factory=lambda: np.random.default_rng(1))
+    trigger_high: float = 0.0
+    trigger_low: float = 0.0
+    low_noise: int = 0
+
+    def _noise(self, sigma):
+        return self.rng.normal(0.0, sigma) if sigma > 0 else 0.0
 
     def decide(self, difference, decision):
-        low_power = decision < SELF_TRIGGERED
-        offset = self.offset_lp if low_power else self.offset_ln
-        sigma = self.noise_lp if low_power else self.noise_ln
-        noise = self.rng.normal(0.0, sigma) if sigma > 0 else 0.0
-        return difference + offset + noise > 0
+        if decision < SELF_TRIGGERED:
+            seen = difference + self.offset_lp + self._noise(self.noise_lp)
+            if seen > self.trigger_high or seen < -self.trigger_low:
+                return seen > 0
+        self.low_noise += 1
+        return difference + self.offset_ln + self._noise(self.noise_ln) > 0
 
 
 def convert(difference, positive, negative, vref=1.2, comparator=None):
@@ -73,3 +87,38 @@ def convert(difference, positive, negative, vref=1.2, comparator=None):
 def convert_all(differences, positive, negative, vref=1.2, comparator=None):
     comparator = comparator or Comparator()
     return np.array([convert(value, positive, negative, vref, comparator) for value in differences])
+
+
+# Sampling
+
+BOLTZMANN = constants.Boltzmann
+
+
+def sine(count, cycles, amplitude, rate, common=0.9):
+    """Both inputs of a coherent differential sine of `amplitude` volts peak, with their slopes in V/s, at each sampling instant."""
+    if not 0 < cycles < count / 2 or math.gcd(int(cycles), int(count)) != 1 or cycles != int(cycles):
+        raise ValueError(f"{cycles} cycles in {count} samples is no coherent tone that reaches every phase")
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    swing = amplitude / 2 * np.sin(phase)
+    slope = amplitude / 2 * 2 * math.pi * cycles * rate / count * np.cos(phase)
+    return common + swing, common - swing, slope, -slope
+
+
+@dataclass
+class Switch:
+    """Sampling switch: on-resistance at each input level, in series with the source resistance."""
+
+    levels: tuple
+    resistance: tuple
+    source: float = 0.0
+
+    def held(self, level, slope, capacitance):
+        """Voltage held on a top plate that tracks the input through the switch, one time constant behind it."""
+        tau = (self.source + np.interp(level, self.levels, self.resistance)) * capacitance
+        return level - tau * slope
+
+
+def thermal_noise(count, capacitance, temp, rng):
+    """kT/C noise of a top plate sampled on its whole capacitance, one draw per sample."""
+    sigma = math.sqrt(BOLTZMANN * (temp + 273.15) / capacitance)
+    return rng.normal(0.0, sigma, count) if sigma > 0 else np.zeros(count)

@@ -48,6 +48,19 @@ def kit_capacitance(corner_cap="nom", pdk_root=None):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
+def kit_mismatch(pdk_root=None):
+    """Matching coefficient of cap_mim_m3_1 in um: the relative sigma of a device is this over sqrt(wc * lc * mult)."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+    model = (root / "models_capacitors.spice").read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+sky130_fd_pr__{CAPACITOR}\b(.*?)^\.ends", model)
+    if not body or "sw_mm_cmim/sqrt(wc*lc*mult)" not in body[1].replace(" ", ""):
+        raise NetlistError(f"{root / 'models_capacitors.spice'} no longer scales the {CAPACITOR} mismatch as sw_mm_cmim/sqrt(wc*lc*mult)")
+    match = re.search(r"(?m)^\+?\s*sw_mm_cmim\s*=\s*([-+\d.e]+)", (root / "models_global.spice").read_text())
+    if not match:
+        raise NetlistError(f"{root / 'models_global.spice'} has no sw_mm_cmim")
+    return float(match[1])
+
+
 def _parameters(words):
     found = {}
     for word in words:
@@ -57,10 +70,9 @@ def _parameters(words):
     return found
 
 
-def array_groups(text, name="cdac", corner_cap="nom"):
-    """Capacitance hung from each driver input port of the array, and the plain capacitance on its top plate."""
+def _array(text, name):
+    """Kit capacitors of the array as (driver port or 'fixed', width, length, count), and the plain capacitance on its top plate."""
     ports, lines = subcircuit(text, name)
-    per_area, growth = kit_capacitance(corner_cap)
     capacitors, transistors, plain = [], [], []
     for line in lines:
         words = line.split()
@@ -68,8 +80,7 @@ def array_groups(text, name="cdac", corner_cap="nom"):
         if CAPACITOR in model:
             values = _parameters(words)
             count = number(values.get("m", values.get("mf", "1")))
-            width, length = number(values["w"]), number(values["l"])
-            capacitors.append((words[1], words[2], per_area * (width + growth) * (length + growth) * count))
+            capacitors.append((words[1], words[2], number(values["w"]), number(values["l"]), count))
         elif "fet_01v8" in model:
             transistors.append(words[1:5])
         elif words[0][0].lower() == "c" and len(words) >= 4:
@@ -88,14 +99,37 @@ def array_groups(text, name="cdac", corner_cap="nom"):
         return driver_port(gates.pop(), depth + 1)
 
     top = ports[0]
-    groups = {}
-    for plate, bottom, capacitance in capacitors:
+    found = []
+    for plate, bottom, width, length, count in capacitors:
         if plate != top:
             raise NetlistError(f"{name}: a capacitor has its first plate on {plate}, not on {top}")
-        key = "fixed" if bottom in ("vss", "vref", "0") else driver_port(bottom)
-        groups[key] = groups.get(key, 0.0) + capacitance
+        found.append(("fixed" if bottom in ("vss", "vref", "0") else driver_port(bottom), width, length, count))
     wire = sum(value for one, two, value in plain if top in (one, two))
+    return found, wire
+
+
+def array_groups(text, name="cdac", corner_cap="nom"):
+    """Capacitance hung from each driver input port of the array, and the plain capacitance on its top plate."""
+    per_area, growth = kit_capacitance(corner_cap)
+    capacitors, wire = _array(text, name)
+    groups = {}
+    for key, width, length, count in capacitors:
+        groups[key] = groups.get(key, 0.0) + per_area * (width + growth) * (length + growth) * count
     return groups, wire
+
+
+def array_units(text, name="cdac", corner_cap="nom", pdk_root=None):
+    """Units behind each driver input port as (count, unit capacitance, relative sigma of one unit), from the kit's corner and matching figure."""
+    per_area, growth = kit_capacitance(corner_cap, pdk_root)
+    coefficient = kit_mismatch(pdk_root)
+    capacitors, _ = _array(text, name)
+    units = {}
+    for key, width, length, count in capacitors:
+        if count != round(count) or count < 1:
+            raise NetlistError(f"{name}: a capacitor on {key} has {count:g} units, not a whole number")
+        area = (width + growth) * (length + growth)
+        units.setdefault(key, []).append((int(round(count)), per_area * area, coefficient / area ** 0.5))
+    return units
 
 
 def side_from_groups(groups, parasitic):

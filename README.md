@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlists (no layout yet), the model'
 | Low-power offset, worst of 13 of 16 samples, 0 and 70 C (mV) | at most 37.5 | 59.8, 35.2 | | | CI, trim |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | tgate bench |
 | Convert bench cost (CPU-s a simulated us) | 40 (plan) | 44.8 | 47.5 | | convert bench, timed |
-| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.827 | 60.835 | 60.956 | model bench (doc/model.md) |
+| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.827 | 60.835 | 60.956 | model bench, signoff sim on commit 00f00a0 (doc/model.md) |
 
 The sign-off run ends SIGNOFF OPEN. The ADC converts right at typical and slow, the agreement with the noiseless model, the wake-up error, power, power-down current, energy ratio and noise are met, and every decision of the capture pairs follows its residue. The fast corner misses the ENOB row, because two of its 16 codes lie 28 and 35 LSB off. The first-cut comparator is still in the product: three of its 16 mismatch samples lie beyond the trim range, its low-power offset exceeds the redundancy range in the worst samples, and its self-trigger does not fire at 60 mV at typical and slow. A redrawn comparator meets its own benches but converts wrongly in the whole ADC, so it is kept beside the product (doc/comparator_redrawn.md). Every open row is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 0571aad, whose circuits and benches are those of this commit.
 

@@ -53,7 +53,7 @@ Run from the repository root, one corner at a time:
 signoff sim signoff/adc.toml model --corner typical -j 1 --out /tmp/model_typ
 ```
 
-A corner takes about two minutes of one core, most of it in the trim search. The figures below were printed by that command at each corner on commit 4d4a5c1, with the first-cut comparator and schematic netlists.
+A corner takes about two minutes of one core, most of it in the trim search. The figures below were printed by that command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |
@@ -76,4 +76,4 @@ The figures do not include the hold step of the sampling switch, the DAC and log
 
 ## Planted fault
 
-tests/faults/array_unit_slip.patch gives group B8 of the array one unit instead of two. The [[fault]] entry in signoff/adc.toml rebuilds the netlists and runs the sndr row, which then fails at every corner. `signoff run signoff/adc.toml --only faults -j 2` gave 50.45 to 50.53 dB under the fault.
+tests/faults/array_unit_slip.patch gives group B8 of the array one unit instead of two. The [[fault]] entry in signoff/adc.toml rebuilds the netlists and runs the sndr row, which then fails at every corner. `signoff run signoff/adc.toml --only faults -j 2`, run on the circuits and benches of commit 00f00a0, gave 50.45 to 50.53 dB at the three corners under the fault and passed its faults check.

@@ -53,7 +53,7 @@ Run from the repository root, one corner at a time:
 signoff sim signoff/adc.toml model --corner typical -j 1 --out /tmp/model_typ
 ```
 
-A corner takes about two minutes of one core, most of it in the trim search. The figures below were printed by that command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
+A corner takes about two minutes of one core (2 min 11 s at slow), almost all of it in the front-end runs of the trim search, the offset and the firing edges. The figures below were printed by that command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |

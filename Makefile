@@ -50,6 +50,10 @@ build/logic/sar_logic.gl.v: $(LOGIC_RTL) scripts/synth_logic.ys
 	ln -sf $(HD_LIBERTY) build/logic/hd_tt.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log scripts/synth_logic.ys
 
+# Write the model's vectors for the logic testbench
+build/logic/vectors.txt: scripts/logic_vectors.py model/adc.py
+	python3 scripts/logic_vectors.py $@
+
 # Convert the gates to a SPICE subcircuit
 build/logic/sar_logic.spice: build/logic/sar_logic.gl.v scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $@

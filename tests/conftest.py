@@ -4,4 +4,4 @@ import sys
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(root / "benches"), str(root)]
+sys.path[:0] = [str(root / "benches"), str(root), str(root / "flow"), str(root / "scripts")]

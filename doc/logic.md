@@ -110,7 +110,7 @@ The flags' and arming latches' hold inputs, the flags' listen inputs and idle's 
 
 The logic bench, `signoff sim signoff/adc.toml logic -j 1 --out /tmp/logic_run` on this commit, printed failures = 0 and reset_unknowns = 0. Its 323 vectors and the tests around them make 16,707 checks with power-up by pd and 16,739 with power-up by clk, on each view, 66,892 in all.
 
-The flow bench, `signoff sim signoff/adc.toml flow -j 1 --out /tmp/logic_flow` on this commit, took 134 s on 2 cores.
+The flow bench, `signoff sim signoff/adc.toml flow -j 1 --out /tmp/logic_flow` on this commit, took 144 s on 2 cores (134 s in an earlier run of the same files).
 
 | Figure | Value |
 | --- | --- |

@@ -94,11 +94,11 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - The trim's input-referred weight also follows the supply, through the reservoir's swing, and the
        trim is set at 1.8 V only; a weight 40% higher at 1.62 V would break the 2 mV budget.
      - serious
-     - The redrawn comparator's trim weight moves less with the supply. It is not in the product yet.
-     - Open. First cut, comparator trim sweep at typical and 27 C: 1.266, 1.014 and 0.864 mV a code at
-       1.62, 1.8 and 1.98 V (+25%, -15%), so half a step plus 25% of a 6.3 mV correction is 2.1 mV at
-       1.62 V (pending). Redrawn comparator: +10.6% at 1.62 V and -5.1% at 1.98 V against 0.997 mV a
-       code at 1.8 V, so 1.2 mV.
+     - The redrawn comparator, now in the product, integrates most of its charge in moderate
+       inversion, so its trim weight moves less with the supply.
+     - Run. Comparator trim sweep at typical and 27 C: 0.969 mV a code at 1.8 V, +9.9% at 1.62 V and
+       -4.7% at 1.98 V. The largest untrimmed offset of the 16 samples is 7.66 mV, so half a step plus
+       9.9% of it is 1.24 mV against 2 mV.
    * - C1
      - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
        cannot close, so decision 3 sees the same residue and the code is wrong.
@@ -129,18 +129,18 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        range, and the low-power offset carries a systematic part of about 15 mV.
      - serious
      - Redrawn comparator with an input pair of pfet 16/0.18 and lvt nfet 8/0.8, a symmetric detection
-       NAND and a trim repeated with its unit count (redrawn comparator document). It is not in the
-       product yet, because the whole ADC converts wrongly with it.
-     - Open. Redrawn comparator, trim bench over 2 samples at 0 and 70 C: 0.2 to 1.1 mV after trim,
-       1.2 to 3.5 mV low-power; its trim sweep is monotonic with steps of 0.92 to 1.07 mV. First-cut
-       comparator: rows offset_ln_trimmed and offset_lp_trimmed of the CI run (pending).
+       NAND and a trim repeated with its unit count (comparator document), now in the product.
+     - Run. Trim bench, 16 samples at 0 and 70 C: untrimmed low-noise sigma 1.92 mV (worst 7.66 mV),
+       at most 1.09 mV after trim and at most 7.03 mV in low-power mode; the trim sweep is monotonic
+       with steps of 0.964 to 0.977 mV. Rows offset_ln_trimmed and offset_lp_trimmed in CI.
    * - C5
      - No self-trigger at the slow corner, even at 100 mV.
      - serious
      - Redrawn comparator: detection devices on their own sense nodes, an output reset that keeps the
        FIA's output level within its swing at every corner, Cr1 sized for the slow corner.
-     - Open for the product. Redrawn comparator, energy bench at typical, slow and fast: fires at 60 mV
-       and not at 25 mV of either sign. The first cut does not fire at 60 mV at the slow corner.
+     - Run. Energy bench at typical, slow and fast: fires by itself at 60 mV and not at 25 mV of either
+       sign. At the crossing of slow transistors with low passives it does not fire at 60 mV (crossing
+       corners document, pending).
    * - C6
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
@@ -158,6 +158,6 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - latch_tail, tail_stack, head and tail had no reset, so the state before a decision followed the
        previous one.
      - moderate
-     - Redrawn comparator: every inner node is reset while start is low. Not in the product yet.
-     - Open for the product. Redrawn comparator, offset-after-decision bench at typical with 3 ns of
-       reset: +0.0500 mV after +300 mV and +0.0500 mV after -300 mV.
+     - Redrawn comparator, now in the product: every inner node is reset while start is low.
+     - Run. Offset-after-decision bench at typical with 3 ns of reset: +0.0012 mV after +300 mV and
+       +0.0012 mV after -300 mV.

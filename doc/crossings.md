@@ -1,0 +1,26 @@
+# Crossing corners
+
+The sign-off corners pair slow transistors with high passives at the low supply and cold, and fast transistors with low passives at the high supply and hot. The ranges of the specification also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI, with `make crossings` (benches/crossings/run.sh). Slow and cold is the sign-off slow corner itself (ss, 1.62 V, 0 C), whose runs are in the README.
+
+| Crossing | Process, supply, temperature, passives |
+| --- | --- |
+| fast_low_supply | ff, 1.62 V, 70 C, res and cap low |
+| fast_passives_high | ff, 1.98 V, 70 C, res and cap high |
+| slow_passives_low | ss, 1.62 V, 0 C, res and cap low |
+
+The corners are defined in benches/crossings/crossings.toml for the sign-off benches and in benches/blocks/corners.lib for the sampling switch's testbench. Every figure below is from the schematic netlists of the commit that added this page, with the drawn comparator not yet in the deck.
+
+## Results
+
+| Bench | Figure | fast_low_supply | fast_passives_high | slow_passives_low |
+| --- | --- | --- | --- | --- |
+| sampling switch (tgate_tb.sh) | on-resistance spread over 0.3 to 1.5 V (Ohm, at most 600) | 75 | 15 | 37 |
+| energy | preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.428 | 0.386 | 0.465 |
+| energy | self-trigger between 25 and 60 mV | yes | yes | no (no self-fire at 60 mV) |
+| energy | low-noise decision at 0.5 mV (ns) | 16.9 | 20.7 | 21.6 |
+| capture (whole ADC) | codes of +452 mV, -601 mV, -601 mV | 711, 247, 247 | 709, 249, 250 | 710, 247, 247 |
+| capture (whole ADC) | decisions against their residue | all 33 right | all 33 right | all 33 right |
+
+The whole ADC converts every decision of the capture pairs right at each crossing, and the sampling switch keeps its spread far inside the budget.
+
+The comparator misses at slow_passives_low. With slow transistors and low MIM capacitance the low-power gain falls, so the self-trigger no longer fires at 60 mV, and the 100 mV decision runs longer before it fires, which raises the energy ratio to 0.465. The ADC still converts right there, because a decision that does not fire by itself runs on in low-noise mode. The case is listed in the project's open items as crossing_slow_passives_low and has not been mended yet.

@@ -6,12 +6,14 @@ LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/adc.toml
 
-.PHONY: all netlists logic deps typical test signoff clean
-all: netlists logic
+.PHONY: all netlists logic layout deps typical test signoff clean
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
 logic: build/logic/sar_logic.spice
+
+layout: build/layout/comparator.gds
 
 # Install the Python packages that the benches and tests import
 deps:
@@ -40,6 +42,16 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# Draw the comparator with its trim capacitors
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && LAYOUT_OUT=comparator.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/comparator.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^LAYOUT DONE" build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
 # Synthesise the SAR logic
 LOGIC_RTL := rtl/sar_delay.sv rtl/sar_logic.sv

@@ -1,0 +1,557 @@
+# Comparator layout
+
+# Sizes and nets follow xschem/comparator.sch. Transistors and MIM capacitors come from the kit's
+# generators; every wire is drawn here. Metal1 stubs join the device terminals to metal2 tracks in the
+# channels between rows, metal3 verticals join tracks of different channels, and metal4 reaches the
+# capacitors. Rows are mirror images about x = 0 with the a and b nets exchanged.
+
+set out $env(LAYOUT_OUT)
+drc off
+snap internal
+cellname delete comparator
+load comparator -silent
+
+# Paint helpers
+proc u {v} { return [expr {int(round($v * 200.0))}] }
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc centred {layer x y w h} {
+    paint_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+proc via1 {x y} { centred m1 $x $y 0.26 0.32; centred m2 $x $y 0.32 0.26; centred via1 $x $y 0.26 0.26 }
+proc via2 {x y} { centred m2 $x $y 0.37 0.28; centred m3 $x $y 0.33 0.33; centred via2 $x $y 0.28 0.28 }
+proc via3 {x y} { centred m3 $x $y 0.32 0.38; centred m4 $x $y 0.33 0.33; centred via3 $x $y 0.32 0.32 }
+
+# Exchange of the a and b sides for mirrored devices
+set swap {fa fb inp inn sense_a sense_b pair_a pair_b latch_a latch_b fa_helper fb_helper fa_load fb_load
+    fa_load_helper fb_load_helper outp_first outn_first outp_mid outn_mid outp outn detected_s1 detected_s2}
+proc swapped {net extra} {
+    foreach {a b} [concat $::swap $extra] {
+        if {$net eq $a} { return $b }
+        if {$net eq $b} { return $a }
+    }
+    return $net
+}
+
+# Stack of channels and rows, listed from the top. A channel lists its tracks from the top, each
+# track holding one net or several nets side by side. A row is "up" when its gates face the channel
+# above; its sources and drains then face the channel below.
+set pitch 0.42
+proc build_stack {top items} {
+    global chan rows track_y
+    set y $top
+    set previous ""
+    set pending ""
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$kind eq "channel"} {
+            lassign $item kind name tracks
+            set chan($name,top) $y
+            set index 0
+            foreach nets $tracks {
+                foreach net $nets { set track_y($name,$net) [expr {$y - 0.21 - $index * $::pitch}] }
+                incr index
+            }
+            set y [expr {$y - $index * $::pitch}]
+            set chan($name,bottom) $y
+            if {$pending ne ""} {
+                lassign $rows($pending) baseline gates sd
+                if {$gates eq "up"} { set rows($pending) [list $baseline $previous $name] } else { set rows($pending) [list $baseline $name $previous] }
+                set pending ""
+            }
+            set previous $name
+        } else {
+            # Row: device type, gate side, widest device
+            lassign $item kind name type side wide
+            set pad [expr {$type eq "p" ? 0.435 : 0.39}]
+            set height [expr {0.2 + $wide + $pad + 0.12}]
+            if {$side eq "up"} { set baseline [expr {$y - $height + 0.2}] } else { set baseline [expr {$y - 0.2}] }
+            set rows($name) [list $baseline $side {}]
+            set rows($name,span) [list [expr {$y - $height}] $y]
+            set pending $name
+            set y [expr {$y - $height}]
+        }
+    }
+    return $y
+}
+
+proc track {name net} {
+    global track_y
+    if {![info exists track_y($name,$net)]} { error "no track for $net in channel $name" }
+    return $track_y($name,$net)
+}
+
+# Every landing on a track widens that track; stubs and verticals are kept for the clash checks
+proc land {name net x} { lappend ::reach($name,$net) $x }
+proc clash {list x y1 y2 net room what} {
+    upvar #0 $list found
+    foreach {ox oy1 oy2 onet} [expr {[info exists found] ? $found : {}}] {
+        if {$onet ne $net && abs($ox - $x) < $room && $y1 < $oy2 + 0.14 && $oy1 < $y2 + 0.14} {
+            error "$what of $net at ($x, $y1..$y2) clashes with $onet at ($ox, $oy1..$oy2)"
+        }
+    }
+    lappend found $x $y1 $y2 $net
+}
+
+# Metal1 stub from a terminal at (x, y) to its track
+proc stub {name net x y} {
+    set ty [track $name $net]
+    if {$ty < $y} { set end [expr {$ty - 0.16}] } else { set end [expr {$ty + 0.16}] }
+    clash ::stubs $x [expr {min($y, $end)}] [expr {max($y, $end)}] $net 0.40 "stub"
+    paint_rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
+    via1 $x $ty
+    land $name $net $x
+}
+
+# A transistor of nf fingers from the kit generator, gate contacts on one side. contacts lists the
+# nf + 1 source and drain nets from left to right, gates the nf gate nets.
+proc mos {model w l x rowname contacts gates} {
+    global rows
+    lassign $rows($rowname) baseline gate_chan sd_chan
+    set nf [llength $gates]
+    if {[llength $contacts] != $nf + 1} { error "a device at $x in $rowname needs [expr {$nf + 1}] contacts" }
+    set p [string match pfet* $model]
+    set bottom [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}]
+    set pad [expr {$p ? 0.32 : 0.275}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 0 topc 1 botc 0]
+    if {[track $gate_chan [lindex $gates 0]] > $baseline} {
+        getcell $cell child 0 0 parent [u $x] [u [expr {$baseline - $bottom}]]
+        set padc [expr {$baseline + $w + $pad}]
+    } else {
+        getcell $cell v child 0 0 parent [u $x] [u [expr {$baseline + $bottom}]]
+        set padc [expr {$baseline - $w - $pad}]
+    }
+    set half [expr {$l / 2.0 + 0.145}]
+    set first [expr {$x - $nf * $half}]
+    set index 0
+    foreach net $contacts {
+        stub $sd_chan $net [expr {$first + 2 * $index * $half}] $baseline
+        incr index
+    }
+    set index 0
+    foreach net $gates {
+        stub $gate_chan $net [expr {$first + (2 * $index + 1) * $half}] $padc
+        incr index
+    }
+}
+
+# A device at -x on the a side and its mirror image at +x on the b side
+proc pair {model w l x rowname contacts gates {extra {}}} {
+    mos $model $w $l [expr {-$x}] $rowname $contacts $gates
+    set mirrored {}
+    foreach net $contacts { set mirrored [linsert $mirrored 0 [swapped $net $extra]] }
+    set mirrored_gates {}
+    foreach net $gates { set mirrored_gates [linsert $mirrored_gates 0 [swapped $net $extra]] }
+    mos $model $w $l $x $rowname $mirrored $mirrored_gates
+}
+
+# Substrate or well tap in a row, wired to its track on the source side
+proc tap {x rowname net} {
+    global rows
+    lassign $rows($rowname) baseline gate_chan sd_chan
+    set n [expr {[string match vdd* $net]}]
+    if {[track $sd_chan $net] < $baseline} { set y [expr {$baseline + 0.3}] } else { set y [expr {$baseline - 0.3}] }
+    centred [expr {$n ? "ntap" : "ptap"}] $x $y 0.47 0.47
+    centred [expr {$n ? "nsc" : "psc"}] $x $y 0.17 0.17
+    centred li $x $y 0.17 0.41
+    centred mcon $x $y 0.17 0.17
+    centred m1 $x $y 0.26 0.29
+    stub $sd_chan $net $x $y
+}
+
+# N-well over a row of p-channel devices
+proc well {rowname x1 x2} {
+    lassign $::rows($rowname,span) y1 y2
+    paint_rect nwell $x1 [expr {$y1 - 0.2}] $x2 [expr {$y2 + 0.2}]
+}
+
+# Metal3 vertical joining a net's tracks in several channels; more ends may be given as heights
+proc vertical {net x names {ends {}}} {
+    set ys $ends
+    foreach name $names {
+        set y [track $name $net]
+        lappend ys $y
+        via2 $x $y
+        land $name $net $x
+    }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    if {$high - $low < 0.75} {
+        set middle [expr {($high + $low) / 2.0}]
+        set low [expr {$middle - 0.375}]
+        set high [expr {$middle + 0.375}]
+    }
+    clash ::verticals $x $low $high $net 0.64 "vertical"
+    paint_rect m3 [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
+}
+
+# Draw each track over the span of its landings, and refuse pieces of two nets that touch
+proc draw_tracks {} {
+    global reach track_y
+    set spans {}
+    set trouble {}
+    foreach key [lsort [array names reach]] {
+        lassign [split $key ,] name net
+        set xs $reach($key)
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
+        set y $track_y($name,$net)
+        foreach {other oleft oright oy} $spans {
+            if {abs($oy - $y) < 0.01 && $left < $oright + 0.14 && $oleft < $right + 0.14} {
+                lappend trouble "$name: $net [format %.2f $left]..[format %.2f $right] meets $other [format %.2f $oleft]..[format %.2f $oright]"
+            }
+        }
+        if {[info exists ::env(LAYOUT_SPANS)]} { puts "SPAN $name [format %.2f $y] $net [format %.2f $left] [format %.2f $right]" }
+        lappend spans "$net" $left $right $y
+        paint_rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    }
+    if {[llength $trouble]} { error "tracks overlap:\n[join $trouble \n]" }
+}
+
+proc pin {net layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net c $layer
+    port make
+}
+
+# Stack from the top: gates of the FIA p-channel row face channel t, the FIA's sources and drains
+# share channel m, the FIA n-channel and latch gates share channel b, and the latch's sources and
+# drains share channel l. The logic follows in two row pairs, then the trim switches.
+set bottom [build_stack 0.0 {
+    {channel t {cr1_on_b low_noise_b start_b start vdd_fia inn inp}}
+    {row fia_p p up 4.0}
+    {channel m {vdd_fia head {cr1_top cr2_top} fa fb {fa_load fb_load} {fa_helper fb_helper}
+        {fa_load_helper fb_load_helper} {cr1_bottom cr2_bottom} tail vss}}
+    {row fia_n n down 2.0}
+    {channel b {start start_b low_noise cr1_on tail inp inn vss fa fb fire latch_a latch_b}}
+    {row latch_n n up 4.0}
+    {channel l {vss fa fb sense_a sense_b latch_tail pair_a pair_b latch_a latch_b
+        {outp_first outn_first} {outp_mid outn_mid} {outp outn} detected vdd}}
+    {row latch_p p down 2.0}
+    {channel g {start latch_b latch_a sense_a sense_b {outp_first outn_first} {outp_mid outn_mid}}}
+    {row logic1_n n up 1.0}
+    {channel n {vss {detected_s1 detected_s2 outp_first outn_first} {detected outp_mid outn_mid} {outp outn run_s}
+        {start_b undecided_s fire_s} {cr1_on go_p} {cr1_on_b run_d valid low_noise_b} {run_b decided undecided go_b}
+        {run valid_b low_noise} fire vdd}}
+    {row logic2_p p down 2.0}
+    {channel g2 {{start run_d valid_b trig} {cr1_on_b run lp_en} {outp_first outn_first} {run_b detected}
+        {decided low_noise_b} {undecided go_b ln_en} start_b}}
+    {row logic2_n n up 1.0}
+    {channel n2 {vss {start_b low_noise_s} {cr1_on go_n} {cr1_on_b run_d valid low_noise_b} {run_b decided undecided go_b}
+        {run valid_b low_noise} fire {trim0_b trim1_b trim2_b trim3_b trim4_b} vdd}}
+    {row trim_p p down 0.84}
+    {channel gt {vdd {trim0 trim1 trim2 trim3 trim4} {trim0_b trim1_b trim2_b trim3_b trim4_b} start_b vss}}
+    {row trim_n n up 3.36}
+    {channel ct {{trim0_b trim1_b trim2_b trim3_b trim4_b} vss {trim_unit4 trim_unit2 trim_unit0} {trim_unit3 trim_unit1 trim_fixed}
+        {trim_mid4 trim_mid2 trim_mid0} {trim_mid3 trim_mid1 trim_fixed_mid} fa_load fb_load}}
+}]
+
+# FIA p-channel row: the input pair in common centroid with a dummy at each end, then the reset,
+# recharge and reservoir switches, and the helper and low-noise load switches on each side
+mos pfet_01v8 4 0.18 -4.725 fia_p {vdd_fia vdd_fia} {vdd_fia}
+mos pfet_01v8 4 0.18 -3.675 fia_p {fa head} {inp}
+mos pfet_01v8 4 0.18 -2.625 fia_p {head fb} {inn}
+mos pfet_01v8 4 0.18 -1.575 fia_p {fb head} {inn}
+mos pfet_01v8 4 0.18 -0.525 fia_p {head fa} {inp}
+mos pfet_01v8 4 0.18 0.525 fia_p {fa head} {inp}
+mos pfet_01v8 4 0.18 1.575 fia_p {head fb} {inn}
+mos pfet_01v8 4 0.18 2.625 fia_p {fb head} {inn}
+mos pfet_01v8 4 0.18 3.675 fia_p {head fa} {inp}
+mos pfet_01v8 4 0.18 4.725 fia_p {vdd_fia vdd_fia} {vdd_fia}
+pair pfet_01v8 1 0.15 6.0 fia_p {head vdd_fia} {start} {head tail}
+pair pfet_01v8 2 0.15 7.0 fia_p {cr1_top vdd_fia} {start} {cr1_top cr2_top}
+pair pfet_01v8 4 0.15 8.0 fia_p {head cr1_top} {cr1_on_b} {cr1_top cr2_top cr1_on_b low_noise_b}
+pair pfet_01v8 1 0.15 9.0 fia_p {vdd_fia fa} {start}
+pair pfet_01v8 1 0.15 10.0 fia_p {fa_helper fa} {start_b}
+pair pfet_01v8 1 0.15 11.0 fia_p {fa_load fa} {low_noise_b}
+pair pfet_01v8 1 0.15 12.0 fia_p {fa_load_helper fa_load} {low_noise_b}
+pair pfet_01v8 1 0.15 13.0 fia_p {vdd_fia fa_load_helper} {start}
+tap -14.0 fia_p vdd_fia
+tap 14.0 fia_p vdd_fia
+well fia_p -14.6 14.6
+
+# FIA n-channel row: the input pair as one ten-finger device, A A B B B B A A between tail dummies
+mos nfet_01v8_lvt 2 0.8 0.0 fia_n {tail tail fa tail fb tail fb tail fa tail tail} {tail inp inp inn inn inn inn inp inp tail}
+pair nfet_01v8 2 0.15 7.0 fia_n {tail cr1_bottom} {cr1_on} {cr1_bottom cr2_bottom cr1_on low_noise}
+pair nfet_01v8 2 0.15 8.0 fia_n {cr1_bottom vss} {start_b} {cr1_bottom cr2_bottom}
+pair nfet_01v8 1 0.15 9.0 fia_n {vss fa_helper} {start_b}
+pair nfet_01v8 1 0.15 10.0 fia_n {fa_helper fa} {start}
+pair nfet_01v8 1 0.15 11.0 fia_n {fa_load fa} {low_noise}
+pair nfet_01v8 1 0.15 12.0 fia_n {fa_load_helper fa_load} {low_noise}
+pair nfet_01v8 1 0.15 13.0 fia_n {fa_load vss} {start_b}
+tap -14.0 fia_n vss
+tap 14.0 fia_n vss
+
+# Latch n-channel row: detection devices D A B B A D and the forced pair A B ... B A in common
+# centroid, the latch tail in two halves, and the cross-coupled pair at the ends
+mos nfet_01v8_lvt 2 0.15 -2.5 latch_n {vss vss} {vss}
+mos nfet_01v8_lvt 2 0.15 -1.5 latch_n {sense_a fa} {fb}
+mos nfet_01v8_lvt 2 0.15 -0.5 latch_n {sense_b fb} {fa}
+mos nfet_01v8_lvt 2 0.15 0.5 latch_n {fb sense_b} {fa}
+mos nfet_01v8_lvt 2 0.15 1.5 latch_n {fa sense_a} {fb}
+mos nfet_01v8_lvt 2 0.15 2.5 latch_n {vss vss} {vss}
+mos nfet_01v8_lvt 4 0.15 -5.0 latch_n {pair_a latch_tail} {fb}
+mos nfet_01v8_lvt 4 0.15 -4.0 latch_n {latch_tail pair_b} {fa}
+mos nfet_01v8_lvt 4 0.15 4.0 latch_n {pair_b latch_tail} {fa}
+mos nfet_01v8_lvt 4 0.15 5.0 latch_n {latch_tail pair_a} {fb}
+pair nfet_01v8 2 0.15 6.4 latch_n {vss latch_tail} {fire}
+pair nfet_01v8 1 0.15 7.4 latch_n {pair_a latch_a} {latch_b}
+tap -8.4 latch_n vss
+tap 8.4 latch_n vss
+
+# Latch p-channel row: precharge, cross-coupled p-channel pair, sense precharge, the detection NAND's
+# p-channel half, and the first stages of the output buffers
+mos pfet_01v8 1 0.15 0.0 latch_p {vdd latch_tail} {start}
+pair pfet_01v8 0.42 0.15 1.0 latch_p {sense_a vdd} {start}
+pair pfet_01v8 0.42 0.15 2.0 latch_p {detected vdd} {sense_a}
+pair pfet_01v8 0.5 0.15 3.0 latch_p {pair_a vdd} {start}
+pair pfet_01v8 0.5 0.15 4.0 latch_p {latch_a vdd} {start}
+pair pfet_01v8 1 0.15 5.0 latch_p {latch_a vdd} {latch_b}
+pair pfet_01v8 0.84 0.15 6.2 latch_p {outp_first vdd} {latch_a}
+pair pfet_01v8 1.68 0.15 7.2 latch_p {outp_mid vdd} {outp_first}
+pair pfet_01v8 2 0.15 8.2 latch_p {outp vdd} {outp_mid}
+pair pfet_01v8 2 0.15 9.2 latch_p {vdd outp} {outp_mid}
+tap -10.2 latch_p vdd
+tap 10.2 latch_p vdd
+well latch_p -10.8 10.8
+
+# First logic n-channel row: the detection NAND's two stacks and the output buffers
+pair nfet_01v8 0.42 0.15 2.0 logic1_n {detected_s1 detected} {sense_a}
+pair nfet_01v8 0.42 0.15 3.0 logic1_n {vss detected_s1} {sense_b}
+pair nfet_01v8 0.42 0.15 6.2 logic1_n {outp_first vss} {latch_a}
+pair nfet_01v8 0.84 0.15 7.2 logic1_n {outp_mid vss} {outp_first}
+pair nfet_01v8 1 0.15 8.2 logic1_n {outp vss} {outp_mid}
+pair nfet_01v8 1 0.15 9.2 logic1_n {vss outp} {outp_mid}
+tap -10.2 logic1_n vss
+tap 10.2 logic1_n vss
+
+# Second logic row pair: start inverter, reservoir and low-noise controls, decision gates, the
+# self-trigger gate and the latch firing gate
+foreach gate {
+    {-9.5   2 {start_b vdd} {start}        1 {start_b vss} {start}}
+    {-8.5   2 {cr1_on vdd} {cr1_on_b}      1 {cr1_on vss} {cr1_on_b}}
+    {-7.5   2 {cr1_on_b vdd} {run_d}       1 {cr1_on_b vss} {run_d}}
+    {-6.5   0.84 {run_d vdd} {run_b}       0.42 {run_d vss} {run_b}}
+    {-5.5   2 {run_b vdd} {run}            1 {run_b vss} {run}}
+    {-4.5   0.84 {run run_s} {decided}     0.42 {run vss} {decided}}
+    {-3.5   0.84 {run_s vdd} {start_b}     0.42 {vss run} {start_b}}
+    {-2.5   0.84 {decided vdd} {undecided} 0.42 {decided vss} {undecided}}
+    {-1.5   0.84 {valid_b vdd} {decided}   0.42 {valid_b vss} {decided}}
+    {-0.5   0.84 {vdd undecided_s} {outp_first} 0.42 {vss undecided} {outp_first}}
+    {0.5    0.84 {undecided_s undecided} {outn_first} 0.42 {undecided vss} {outn_first}}
+    {1.5    2 {vdd valid} {valid_b}        1 {vss valid} {valid_b}}
+    {2.5    0.42 {vdd low_noise_b} {ln_en} 0.42 {low_noise_s low_noise_b} {ln_en}}
+    {3.5    0.42 {low_noise_b vdd} {run}   0.42 {vss low_noise_s} {run}}
+    {4.5    2 {low_noise vdd} {low_noise_b} 1 {low_noise vss} {low_noise_b}}
+    {5.5    2 {vdd fire_s} {start_b}       1 {vss fire} {start_b}}
+    {6.5    2 {fire_s fire} {go_b}         1 {fire vss} {go_b}}
+    {8.5    0.84 {go_p go_b} {trig}        0.42 {vss go_b} {trig}}
+    {9.5    0.84 {vdd go_p} {detected}     0.42 {go_n vss} {detected}}
+    {10.5   0.84 {go_p vdd} {lp_en}        0.42 {go_b go_n} {lp_en}}
+} {
+    lassign $gate x pw pc pg nw nc ng
+    mos pfet_01v8 $pw 0.15 $x logic2_p $pc $pg
+    mos nfet_01v8 $nw 0.15 $x logic2_n $nc $ng
+}
+tap -10.6 logic2_p vdd
+tap 11.6 logic2_p vdd
+tap -10.6 logic2_n vss
+tap 11.6 logic2_n vss
+well logic2_p -11.2 12.2
+
+# Trim switches: for each bit the a-side and b-side steering switches, the middle-node reset and the
+# bit's inverter, each scaled with the bit's weight; then the fixed unit's switches
+foreach group {
+    {4 -12.9 3.36 2 -8.2}
+    {3 -5.9 3.36 1 -3.72}
+    {2 -1.9 1.68 1 -0.5}
+    {1 2.1 0.84 1 4.6}
+    {0 6.1 0.42 1 9.6}
+} {
+    lassign $group k x w fingers turn
+    set x0 $x
+    for {set f 0} {$f < $fingers} {incr f} {
+        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "trim_unit$k fa_load" : "fa_load trim_unit$k"}] "trim$k"
+        set x [expr {$x + 1.0}]
+    }
+    for {set f 0} {$f < $fingers} {incr f} {
+        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "vss trim_mid$k" : "trim_mid$k vss"}] start_b
+        set x [expr {$x + 1.0}]
+    }
+    for {set f 0} {$f < $fingers} {incr f} {
+        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "fb_load trim_unit$k" : "trim_unit$k fb_load"}] "trim${k}_b"
+        set x [expr {$x + 1.0}]
+    }
+    mos nfet_01v8 0.42 0.15 $x trim_n "trim${k}_b vss" "trim$k"
+    mos pfet_01v8 0.84 0.15 $x trim_p "trim${k}_b vdd" "trim$k"
+    vertical trim${k}_b $turn {n2 gt ct}
+    pin trim$k metal2 $x [track gt trim$k]
+}
+mos nfet_01v8 0.42 0.15 10.1 trim_n {fa_load trim_fixed} vss
+mos nfet_01v8 0.42 0.15 11.1 trim_n {trim_fixed_mid vss} start_b
+mos nfet_01v8 0.42 0.15 12.1 trim_n {trim_fixed fb_load} vdd
+tap -13.9 trim_n vss
+tap 13.1 trim_n vss
+tap -13.9 trim_p vdd
+tap 10.1 trim_p vdd
+well trim_p -14.5 10.7
+
+# Verticals between channels
+vertical vdd_fia -14.55 {t m}
+vertical inp -4.2 {t b}
+vertical inn 4.2 {t b}
+vertical tail -5.2 {m b}
+vertical fa -2.0 {m b l}
+vertical fb 2.0 {m b l}
+vertical sense_a -2.6 {l g}
+vertical sense_b 2.6 {l g}
+vertical latch_a -6.8 {b l g}
+vertical latch_b 6.8 {b l g}
+vertical outp_first -7.7 {l g n g2}
+vertical outn_first 7.7 {l g n g2}
+vertical outp_mid -8.7 {l g n}
+vertical outn_mid 8.7 {l g n}
+vertical outp -9.7 {l n}
+vertical outn 9.7 {l n}
+vertical detected 0.0 {l n g2}
+vertical cr1_on -10.4 {b n n2}
+vertical start -11.1 {t b g g2}
+vertical cr1_on_b -11.8 {t n g2 n2}
+vertical start_b -12.5 {t b n g2 n2 gt}
+vertical low_noise 10.4 {b n n2}
+vertical low_noise_b 11.1 {t n g2 n2}
+vertical fire 11.8 {b n n2}
+vertical run_d -6.72 {n g2 n2}
+vertical run_b -5.72 {n g2 n2}
+vertical run -4.72 {n g2 n2}
+vertical decided -2.72 {n g2 n2}
+vertical valid_b -1.72 {n g2 n2}
+vertical undecided 0.72 {n g2 n2}
+vertical valid 1.72 {n n2}
+vertical go_b 8.72 {n g2 n2}
+vertical vss -15.2 {m b l n n2 gt ct}
+vertical vdd 15.2 {l n n2 gt}
+vertical fa_load -13.9 {m ct}
+vertical fb_load 13.9 {m ct}
+
+# Capacitors above channel t: the a-side helper capacitors left, Cr1 in the middle, the b side right.
+# Metal3 keeps 1.34 um from every MIM plate but its own, so the verticals stop below the capacitors
+# and metal4 climbs the rest.
+proc cap {w l x y {flip 0}} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin 1 lmin 1 end_spacing 0.3]
+    if {$flip} { getcell $cell h child 0 0 parent [u $x] [u $y] } else { getcell $cell child 0 0 parent [u $x] [u $y] }
+}
+proc climb {net x name y_end y_top {width 0.4}} {
+    vertical $net $x [list $name] [list $y_end]
+    via3 $x $y_end
+    paint_rect m4 [expr {$x - $width / 2.0}] [expr {$y_end - 0.165}] [expr {$x + $width / 2.0}] $y_top
+}
+set y_end [expr {$chan(t,top) + 0.35}]
+set helper_low [expr {$chan(t,top) + 4.2}]
+set helper_high [expr {$helper_low + 5.34}]
+set cr1_y [expr {$chan(t,top) + 9.95}]
+cap 16 16 0 $cr1_y 1
+foreach side {-1 1} {
+    set cx [expr {$side * 12.4}]
+    set flip [expr {$side < 0}]
+    cap 4.5 4.5 $cx $helper_low $flip
+    cap 4.4 4.4 $cx $helper_high $flip
+    paint_rect m3 [expr {$cx - 2.68}] [expr {$helper_low + 2.3}] [expr {$cx + 2.68}] [expr {$helper_high - 2.3}]
+}
+vertical vss -15.2 {m} [list $helper_low]
+vertical vss 15.2 {m} [list $helper_low]
+climb fa_load_helper -13.2 m $y_end [expr {$helper_low - 1.5}]
+climb fb_load_helper 13.2 m $y_end [expr {$helper_low - 1.5}]
+climb fa_helper -9.45 m $y_end [expr {$helper_high + 0.2}]
+climb fb_helper 9.45 m $y_end [expr {$helper_high + 0.2}]
+paint_rect m4 -10.6 [expr {$helper_high - 0.2}] -9.25 [expr {$helper_high + 0.2}]
+paint_rect m4 9.25 [expr {$helper_high - 0.2}] 10.6 [expr {$helper_high + 0.2}]
+climb cr1_top -6.5 m $y_end [expr {$cr1_y - 7.0}]
+climb cr1_bottom -8.22 m $y_end [expr {$cr1_y - 7.0}] 0.48
+
+# Trim array below channel ct: columns of unit capacitors, each unit two 1 um MIMs in series. A
+# column's upper units join the bit's trim_unit at their top plates (left metal4 strip) and its
+# trim_mid at their bottom plate (right strip); its lower units hold trim_mid on their top plates
+# over a common vss bottom plate. Dummy units have their top plate tied to their own bottom plate.
+set columns {
+    {-13.68 4 0} {-11.72 4 4} {-9.76 4 4} {-7.80 4 4} {-5.84 4 4}
+    {-2.72 3 4} {-0.76 3 4} {2.36 2 4} {5.48 1 2} {8.60 0 1} {11.72 f 1} {13.68 f 0}
+}
+set unit_top [expr {$chan(ct,bottom) - 2.0}]
+set mid_top [expr {$unit_top - 3 * 1.84 - 2.56}]
+set joint [expr {($unit_top - 3 * 1.84 + $mid_top) / 2.0}]
+foreach column $columns {
+    lassign $column o k active
+    if {$k eq "f"} { set unit trim_fixed; set mid trim_fixed_mid } else { set unit trim_unit$k; set mid trim_mid$k }
+    for {set r 0} {$r < 4} {incr r} {
+        set y [expr {$unit_top - $r * 1.84}]
+        cap 1 1 $o $y
+        if {$r >= $active} { paint_rect m4 [expr {$o - 0.1}] [expr {$y - 0.15}] [expr {$o + 0.6}] [expr {$y + 0.15}] }
+    }
+    for {set r 0} {$r < 5} {incr r} {
+        set y [expr {$mid_top - $r * 1.84}]
+        cap 1 1 $o $y
+        if {$r >= $active} { paint_rect m4 [expr {$o - 0.1}] [expr {$y - 0.15}] [expr {$o + 0.6}] [expr {$y + 0.15}] }
+    }
+    if {$active > 0} {
+        set ty [track ct $unit]
+        vertical $unit [expr {$o - 0.28}] {ct}
+        via3 [expr {$o - 0.28}] $ty
+        paint_rect m4 [expr {$o - 0.585}] [expr {$ty + 0.165}] [expr {$o + 0.025}] [expr {$unit_top - ($active - 1) * 1.84 - 0.305}]
+        set my [track ct $mid]
+        vertical $mid [expr {$o + 0.72}] {ct}
+        via3 [expr {$o + 0.72}] $my
+        paint_rect m4 [expr {$o + 0.48}] [expr {$my + 0.165}] [expr {$o + 0.96}] [expr {$joint - 0.15}]
+        paint_rect m4 [expr {$o - 0.585}] [expr {$joint - 0.15}] [expr {$o + 0.96}] [expr {$joint + 0.15}]
+        paint_rect m4 [expr {$o - 0.585}] [expr {$joint + 0.15}] [expr {$o + 0.025}] [expr {$mid_top - ($active - 1) * 1.84 - 0.305}]
+    }
+}
+foreach group {{-13.68 -5.84} {-2.72 -0.76} {2.36 2.36} {5.48 5.48} {8.60 8.60} {11.72 13.68}} {
+    lassign $group left right
+    paint_rect m3 [expr {$left - 0.98}] [expr {$unit_top + 0.7}] [expr {$right + 0.98}] [expr {$unit_top - 3 * 1.84 - 0.7}]
+}
+paint_rect m3 -14.66 [expr {$mid_top + 0.7}] 14.66 [expr {$mid_top - 4 * 1.84 - 0.7}]
+
+# The array's common plate reaches vss through the left dummy column
+set vy [track ct vss]
+vertical vss -14.95 {ct}
+via3 -14.95 $vy
+paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -14.75 [expr {$vy + 0.165}]
+paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -12.72 [expr {$mid_top + 0.15}]
+
+# Cr2 below the array, reached by metal4 from channel m through gaps between the array's plate groups
+set cr2_y [expr {$mid_top - 4 * 1.84 - 0.7 - 1.4 - 2.76}]
+cap 16 5.52 4.12 $cr2_y 1
+set turn1 [expr {$chan(gt,top) - 0.3}]
+set turn2 [expr {$turn1 - 0.8}]
+climb cr2_bottom 6.5 m [track m cr2_bottom] [track m cr2_bottom]
+climb cr2_top 7.5 m [track m cr2_top] [track m cr2_top]
+paint_rect m4 6.3 [expr {$turn1 - 0.2}] 6.7 [track m cr2_bottom]
+paint_rect m4 -4.35 [expr {$turn1 - 0.2}] 6.7 [expr {$turn1 + 0.2}]
+paint_rect m4 -4.35 [expr {$cr2_y + 2.0}] -3.85 [expr {$turn1 + 0.2}]
+paint_rect m4 7.3 [expr {$turn2 - 0.2}] 7.7 [track m cr2_top]
+paint_rect m4 0.8 [expr {$turn2 - 0.2}] 7.7 [expr {$turn2 + 0.2}]
+paint_rect m4 0.8 [expr {$cr2_y + 1.0}] 1.2 [expr {$turn2 + 0.2}]
+
+draw_tracks
+
+# Ports
+pin inp metal3 -4.2 [track t inp]
+pin inn metal3 4.2 [track t inn]
+pin start metal3 -11.1 [track t start]
+pin lp_en metal2 10.5 [track g2 lp_en]
+pin ln_en metal2 2.5 [track g2 ln_en]
+pin trig metal2 8.5 [track g2 trig]
+pin outp metal3 -9.7 [track n outp]
+pin outn metal3 9.7 [track n outn]
+pin valid metal3 1.72 [track n valid]
+pin vdd_fia metal3 -14.55 [track t vdd_fia]
+pin vdd metal3 15.2 [track l vdd]
+pin vss metal3 -15.2 [track m vss]
+select top cell
+gds write $out
+puts "LAYOUT DONE"
+quit -noprompt

@@ -6,10 +6,10 @@ LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/adc.toml
 
-.PHONY: all netlists logic layout deps typical test signoff clean
+.PHONY: all netlists logic layout picture deps typical test signoff clean
 all: netlists logic layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/delay_gen_subckt.spice
 
 logic: build/logic/sar_logic.spice
 
@@ -43,6 +43,11 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+# The delay generator as a plain subcircuit, for benches that take it as a model file
+build/xschem/delay_gen_subckt.spice: build/xschem/delay_gen.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt delay_gen ' $@ || { echo "no subcircuit delay_gen in $@"; rm -f $@; exit 1; }
+
 # Draw the comparator with its trim capacitors
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -52,6 +57,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 	cd build/layout && LAYOUT_OUT=comparator.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/comparator.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q "^LAYOUT DONE" build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# Redraw the committed picture of the layout
+picture: build/layout/comparator.gds
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=doc/comparator_layout.png
 
 # Synthesise the SAR logic
 LOGIC_RTL := rtl/sar_delay.sv rtl/sar_logic.sv

@@ -1,17 +1,12 @@
 # Comparator layout
 
-# Sizes and nets follow xschem/comparator.sch. Transistors and MIM capacitors come from the kit's
-# generators; every wire is drawn here. Metal1 stubs join the device terminals to metal2 tracks in the
-# channels between rows, metal3 verticals join tracks of different channels, and metal4 reaches the
-# capacitors. Rows are mirror images about x = 0 with the a and b nets exchanged.
-
+# Start an empty cell
 set out $env(LAYOUT_OUT)
 drc off
 snap internal
-cellname delete comparator
 load comparator -silent
 
-# Paint helpers
+# Paint rectangles and vias in microns
 proc u {v} { return [expr {int(round($v * 200.0))}] }
 proc paint_rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
@@ -24,7 +19,7 @@ proc via1 {x y} { centred m1 $x $y 0.26 0.32; centred m2 $x $y 0.32 0.26; centre
 proc via2 {x y} { centred m2 $x $y 0.37 0.28; centred m3 $x $y 0.33 0.33; centred via2 $x $y 0.28 0.28 }
 proc via3 {x y} { centred m3 $x $y 0.32 0.38; centred m4 $x $y 0.33 0.33; centred via3 $x $y 0.32 0.32 }
 
-# Exchange of the a and b sides for mirrored devices
+# Swap a-side and b-side nets
 set swap {fa fb inp inn sense_a sense_b pair_a pair_b latch_a latch_b fa_helper fb_helper fa_load fb_load
     fa_load_helper fb_load_helper outp_first outn_first outp_mid outn_mid outp outn detected_s1 detected_s2}
 proc swapped {net extra} {
@@ -35,9 +30,9 @@ proc swapped {net extra} {
     return $net
 }
 
-# Stack of channels and rows, listed from the top. A channel lists its tracks from the top, each
-# track holding one net or several nets side by side. A row is "up" when its gates face the channel
-# above; its sources and drains then face the channel below.
+# Stack channels and rows from the top
+# A channel lists its metal2 tracks from the top; several nets may share a track side by side. A row
+# that is "up" has its gates towards the channel above and its sources and drains towards the one below.
 set pitch 0.42
 proc build_stack {top items} {
     global chan rows track_y
@@ -83,7 +78,7 @@ proc track {name net} {
     return $track_y($name,$net)
 }
 
-# Every landing on a track widens that track; stubs and verticals are kept for the clash checks
+# Record landings and refuse clashes
 proc land {name net x} { lappend ::reach($name,$net) $x }
 proc clash {list x y1 y2 net room what} {
     upvar #0 $list found
@@ -95,7 +90,7 @@ proc clash {list x y1 y2 net room what} {
     lappend found $x $y1 $y2 $net
 }
 
-# Metal1 stub from a terminal at (x, y) to its track
+# Join a terminal to its track
 proc stub {name net x y} {
     set ty [track $name $net]
     if {$ty < $y} { set end [expr {$ty - 0.16}] } else { set end [expr {$ty + 0.16}] }
@@ -105,8 +100,8 @@ proc stub {name net x y} {
     land $name $net $x
 }
 
-# A transistor of nf fingers from the kit generator, gate contacts on one side. contacts lists the
-# nf + 1 source and drain nets from left to right, gates the nf gate nets.
+# Place a kit transistor and wire it
+# contacts lists the nf + 1 source and drain nets from left to right, gates the nf gate nets.
 proc mos {model w l x rowname contacts gates} {
     global rows
     lassign $rows($rowname) baseline gate_chan sd_chan
@@ -137,7 +132,7 @@ proc mos {model w l x rowname contacts gates} {
     }
 }
 
-# A device at -x on the a side and its mirror image at +x on the b side
+# Place a device and its mirror image
 proc pair {model w l x rowname contacts gates {extra {}}} {
     mos $model $w $l [expr {-$x}] $rowname $contacts $gates
     set mirrored {}
@@ -147,7 +142,7 @@ proc pair {model w l x rowname contacts gates {extra {}}} {
     mos $model $w $l $x $rowname $mirrored $mirrored_gates
 }
 
-# Substrate or well tap in a row, wired to its track on the source side
+# Place a tap
 proc tap {x rowname net} {
     global rows
     lassign $rows($rowname) baseline gate_chan sd_chan
@@ -161,13 +156,13 @@ proc tap {x rowname net} {
     stub $sd_chan $net $x $y
 }
 
-# N-well over a row of p-channel devices
+# Cover a row with n-well
 proc well {rowname x1 x2} {
     lassign $::rows($rowname,span) y1 y2
     paint_rect nwell $x1 [expr {$y1 - 0.2}] $x2 [expr {$y2 + 0.2}]
 }
 
-# Metal3 vertical joining a net's tracks in several channels; more ends may be given as heights
+# Join a net across channels in metal3
 proc vertical {net x names {ends {}}} {
     set ys $ends
     foreach name $names {
@@ -187,46 +182,58 @@ proc vertical {net x names {ends {}}} {
     paint_rect m3 [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
 }
 
-# Draw each track over the span of its landings, and refuse pieces of two nets that touch
+# Cut a track into pieces
+proc cut {name net x} { lappend ::cuts($name,$net) $x }
+
+# Draw each track piece over its landings
 proc draw_tracks {} {
-    global reach track_y
+    global reach track_y cuts
     set spans {}
     set trouble {}
     foreach key [lsort [array names reach]] {
         lassign [split $key ,] name net
-        set xs $reach($key)
-        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
         set y $track_y($name,$net)
-        foreach {other oleft oright oy} $spans {
-            if {abs($oy - $y) < 0.01 && $left < $oright + 0.14 && $oleft < $right + 0.14} {
-                lappend trouble "$name: $net [format %.2f $left]..[format %.2f $right] meets $other [format %.2f $oleft]..[format %.2f $oright]"
-            }
+        set bounds [lsort -real [expr {[info exists cuts($key)] ? $cuts($key) : {}}]]
+        set pieces {}
+        foreach x [lsort -real $reach($key)] {
+            set piece 0
+            foreach bound $bounds { if {$x > $bound} { incr piece } }
+            dict lappend pieces $piece $x
         }
-        if {[info exists ::env(LAYOUT_SPANS)]} { puts "SPAN $name [format %.2f $y] $net [format %.2f $left] [format %.2f $right]" }
-        lappend spans "$net" $left $right $y
-        paint_rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+        dict for {piece xs} $pieces {
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+            if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
+            foreach {other oleft oright oy} $spans {
+                if {abs($oy - $y) < 0.01 && $left < $oright + 0.14 && $oleft < $right + 0.14} {
+                    lappend trouble "$name: $net [format %.2f $left]..[format %.2f $right] meets $other [format %.2f $oleft]..[format %.2f $oright]"
+                }
+            }
+            if {[info exists ::env(LAYOUT_SPANS)]} { puts "SPAN $name [format %.2f $y] $net [format %.2f $left] [format %.2f $right]" }
+            lappend spans $net $left $right $y
+            paint_rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+        }
     }
     if {[llength $trouble]} { error "tracks overlap:\n[join $trouble \n]" }
 }
 
-proc pin {net layer x y} {
+# Label a port on its metal, beside the via at (x, y)
+proc pin {net layer x y {away -0.6}} {
+    if {$layer eq "metal3"} { set y [expr {$y + $away}] } else { set x [expr {$x + 0.2}] }
     box values [u $x] [u $y] [u $x] [u $y]
     label $net c $layer
     port make
 }
 
-# Stack from the top: gates of the FIA p-channel row face channel t, the FIA's sources and drains
-# share channel m, the FIA n-channel and latch gates share channel b, and the latch's sources and
-# drains share channel l. The logic follows in two row pairs, then the trim switches.
+# Build the stack
+puts "drawing the transistor rows"
 set bottom [build_stack 0.0 {
     {channel t {cr1_on_b low_noise_b start_b start vdd_fia inn inp}}
     {row fia_p p up 4.0}
     {channel m {vdd_fia head {cr1_top cr2_top} fa fb {fa_load fb_load} {fa_helper fb_helper}
         {fa_load_helper fb_load_helper} {cr1_bottom cr2_bottom} tail vss}}
     {row fia_n n down 2.0}
-    {channel b {start start_b low_noise cr1_on tail inp inn vss fa fb fire latch_a latch_b}}
+    {channel b {start start_b low_noise cr1_on tail inp inn vss latch_b fa fb latch_a fire}}
     {row latch_n n up 4.0}
     {channel l {vss fa fb sense_a sense_b latch_tail pair_a pair_b latch_a latch_b
         {outp_first outn_first} {outp_mid outn_mid} {outp outn} detected vdd}}
@@ -249,8 +256,8 @@ set bottom [build_stack 0.0 {
         {trim_mid4 trim_mid2 trim_mid0} {trim_mid3 trim_mid1 trim_fixed_mid} fa_load fb_load}}
 }]
 
-# FIA p-channel row: the input pair in common centroid with a dummy at each end, then the reset,
-# recharge and reservoir switches, and the helper and low-noise load switches on each side
+# Draw the FIA p-channel row
+# The input pair is in common centroid (A B B A A B B A) with a dummy at each end.
 mos pfet_01v8 4 0.18 -4.725 fia_p {vdd_fia vdd_fia} {vdd_fia}
 mos pfet_01v8 4 0.18 -3.675 fia_p {fa head} {inp}
 mos pfet_01v8 4 0.18 -2.625 fia_p {head fb} {inn}
@@ -273,7 +280,8 @@ tap -14.0 fia_p vdd_fia
 tap 14.0 fia_p vdd_fia
 well fia_p -14.6 14.6
 
-# FIA n-channel row: the input pair as one ten-finger device, A A B B B B A A between tail dummies
+# Draw the FIA n-channel row
+# The input pair is one ten-finger device, A A B B B B A A between two dummies on tail.
 mos nfet_01v8_lvt 2 0.8 0.0 fia_n {tail tail fa tail fb tail fb tail fa tail tail} {tail inp inp inn inn inn inn inp inp tail}
 pair nfet_01v8 2 0.15 7.0 fia_n {tail cr1_bottom} {cr1_on} {cr1_bottom cr2_bottom cr1_on low_noise}
 pair nfet_01v8 2 0.15 8.0 fia_n {cr1_bottom vss} {start_b} {cr1_bottom cr2_bottom}
@@ -285,8 +293,8 @@ pair nfet_01v8 1 0.15 13.0 fia_n {fa_load vss} {start_b}
 tap -14.0 fia_n vss
 tap 14.0 fia_n vss
 
-# Latch n-channel row: detection devices D A B B A D and the forced pair A B ... B A in common
-# centroid, the latch tail in two halves, and the cross-coupled pair at the ends
+# Draw the latch n-channel row
+# The detection devices are D A B B A D and the forced pair A B ... B A, both in common centroid.
 mos nfet_01v8_lvt 2 0.15 -2.5 latch_n {vss vss} {vss}
 mos nfet_01v8_lvt 2 0.15 -1.5 latch_n {sense_a fa} {fb}
 mos nfet_01v8_lvt 2 0.15 -0.5 latch_n {sense_b fb} {fa}
@@ -302,8 +310,7 @@ pair nfet_01v8 1 0.15 7.4 latch_n {pair_a latch_a} {latch_b}
 tap -8.4 latch_n vss
 tap 8.4 latch_n vss
 
-# Latch p-channel row: precharge, cross-coupled p-channel pair, sense precharge, the detection NAND's
-# p-channel half, and the first stages of the output buffers
+# Draw the latch p-channel row
 mos pfet_01v8 1 0.15 0.0 latch_p {vdd latch_tail} {start}
 pair pfet_01v8 0.42 0.15 1.0 latch_p {sense_a vdd} {start}
 pair pfet_01v8 0.42 0.15 2.0 latch_p {detected vdd} {sense_a}
@@ -318,7 +325,7 @@ tap -10.2 latch_p vdd
 tap 10.2 latch_p vdd
 well latch_p -10.8 10.8
 
-# First logic n-channel row: the detection NAND's two stacks and the output buffers
+# Draw the first logic n-channel row
 pair nfet_01v8 0.42 0.15 2.0 logic1_n {detected_s1 detected} {sense_a}
 pair nfet_01v8 0.42 0.15 3.0 logic1_n {vss detected_s1} {sense_b}
 pair nfet_01v8 0.42 0.15 6.2 logic1_n {outp_first vss} {latch_a}
@@ -328,8 +335,7 @@ pair nfet_01v8 1 0.15 9.2 logic1_n {vss outp} {outp_mid}
 tap -10.2 logic1_n vss
 tap 10.2 logic1_n vss
 
-# Second logic row pair: start inverter, reservoir and low-noise controls, decision gates, the
-# self-trigger gate and the latch firing gate
+# Draw the second logic row pair
 foreach gate {
     {-9.5   2 {start_b vdd} {start}        1 {start_b vss} {start}}
     {-8.5   2 {cr1_on vdd} {cr1_on_b}      1 {cr1_on vss} {cr1_on_b}}
@@ -362,8 +368,8 @@ tap -10.6 logic2_n vss
 tap 11.6 logic2_n vss
 well logic2_p -11.2 12.2
 
-# Trim switches: for each bit the a-side and b-side steering switches, the middle-node reset and the
-# bit's inverter, each scaled with the bit's weight; then the fixed unit's switches
+# Draw the trim switches
+puts "drawing the trim switches"
 foreach group {
     {4 -12.9 3.36 2 -8.2}
     {3 -5.9 3.36 1 -3.72}
@@ -388,7 +394,7 @@ foreach group {
     mos nfet_01v8 0.42 0.15 $x trim_n "trim${k}_b vss" "trim$k"
     mos pfet_01v8 0.84 0.15 $x trim_p "trim${k}_b vdd" "trim$k"
     vertical trim${k}_b $turn {n2 gt ct}
-    pin trim$k metal2 $x [track gt trim$k]
+    lappend trim_pins trim$k $x
 }
 mos nfet_01v8 0.42 0.15 10.1 trim_n {fa_load trim_fixed} vss
 mos nfet_01v8 0.42 0.15 11.1 trim_n {trim_fixed_mid vss} start_b
@@ -399,11 +405,14 @@ tap -13.9 trim_p vdd
 tap 10.1 trim_p vdd
 well trim_p -14.5 10.7
 
-# Verticals between channels
+# Join the channels
 vertical vdd_fia -14.55 {t m}
 vertical inp -4.2 {t b}
 vertical inn 4.2 {t b}
+# Reach tail on each side, so that the tail track in channel b stays short
 vertical tail -5.2 {m b}
+vertical tail 5.2 {m b}
+cut b tail 0.0
 vertical fa -2.0 {m b l}
 vertical fb 2.0 {m b l}
 vertical sense_a -2.6 {l g}
@@ -437,18 +446,24 @@ vertical vdd 15.2 {l n n2 gt}
 vertical fa_load -13.9 {m ct}
 vertical fb_load 13.9 {m ct}
 
-# Capacitors above channel t: the a-side helper capacitors left, Cr1 in the middle, the b side right.
-# Metal3 keeps 1.34 um from every MIM plate but its own, so the verticals stop below the capacitors
-# and metal4 climbs the rest.
+# Draw the reservoir and helper capacitors
+# Metal3 must keep 1.34 um from every MIM capacitor but its own plate, so the verticals stop below
+# the capacitors and metal4 climbs the rest.
+puts "drawing the capacitors"
+
+# Place a kit MIM capacitor, flipped to put its bottom-plate contact on the left
 proc cap {w l x y {flip 0}} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin 1 lmin 1 end_spacing 0.3]
     if {$flip} { getcell $cell h child 0 0 parent [u $x] [u $y] } else { getcell $cell child 0 0 parent [u $x] [u $y] }
 }
+# Rise from a track in metal3, then in metal4
 proc climb {net x name y_end y_top {width 0.4}} {
     vertical $net $x [list $name] [list $y_end]
     via3 $x $y_end
     paint_rect m4 [expr {$x - $width / 2.0}] [expr {$y_end - 0.165}] [expr {$x + $width / 2.0}] $y_top
 }
+
+# Place Cr1 and the helper capacitors
 set y_end [expr {$chan(t,top) + 0.35}]
 set helper_low [expr {$chan(t,top) + 4.2}]
 set helper_high [expr {$helper_low + 5.34}]
@@ -461,6 +476,8 @@ foreach side {-1 1} {
     cap 4.4 4.4 $cx $helper_high $flip
     paint_rect m3 [expr {$cx - 2.68}] [expr {$helper_low + 2.3}] [expr {$cx + 2.68}] [expr {$helper_high - 2.3}]
 }
+
+# Join the helper plates to vss and their top plates to the load nodes
 vertical vss -15.2 {m} [list $helper_low]
 vertical vss 15.2 {m} [list $helper_low]
 climb fa_load_helper -13.2 m $y_end [expr {$helper_low - 1.5}]
@@ -469,13 +486,15 @@ climb fa_helper -9.45 m $y_end [expr {$helper_high + 0.2}]
 climb fb_helper 9.45 m $y_end [expr {$helper_high + 0.2}]
 paint_rect m4 -10.6 [expr {$helper_high - 0.2}] -9.25 [expr {$helper_high + 0.2}]
 paint_rect m4 9.25 [expr {$helper_high - 0.2}] 10.6 [expr {$helper_high + 0.2}]
+
+# Join Cr1 to its switches
 climb cr1_top -6.5 m $y_end [expr {$cr1_y - 7.0}]
 climb cr1_bottom -8.22 m $y_end [expr {$cr1_y - 7.0}] 0.48
 
-# Trim array below channel ct: columns of unit capacitors, each unit two 1 um MIMs in series. A
-# column's upper units join the bit's trim_unit at their top plates (left metal4 strip) and its
-# trim_mid at their bottom plate (right strip); its lower units hold trim_mid on their top plates
-# over a common vss bottom plate. Dummy units have their top plate tied to their own bottom plate.
+# Draw the trim array
+# Upper units join trim_unit at their top plates through the left metal4 strip and trim_mid at their
+# bottom plate through the right strip. Lower units hold trim_mid on their top plates over one vss
+# plate. A dummy's top plate is tied to its own bottom plate.
 set columns {
     {-13.68 4 0} {-11.72 4 4} {-9.76 4 4} {-7.80 4 4} {-5.84 4 4}
     {-2.72 3 4} {-0.76 3 4} {2.36 2 4} {5.48 1 2} {8.60 0 1} {11.72 f 1} {13.68 f 0}
@@ -515,14 +534,15 @@ foreach group {{-13.68 -5.84} {-2.72 -0.76} {2.36 2.36} {5.48 5.48} {8.60 8.60} 
 }
 paint_rect m3 -14.66 [expr {$mid_top + 0.7}] 14.66 [expr {$mid_top - 4 * 1.84 - 0.7}]
 
-# The array's common plate reaches vss through the left dummy column
+# Tie the lower plate to vss
 set vy [track ct vss]
 vertical vss -14.95 {ct}
 via3 -14.95 $vy
 paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -14.75 [expr {$vy + 0.165}]
 paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -12.72 [expr {$mid_top + 0.15}]
 
-# Cr2 below the array, reached by metal4 from channel m through gaps between the array's plate groups
+# Draw Cr2 below the array
+# Metal4 comes down from channel m through the gaps between the array's plate groups.
 set cr2_y [expr {$mid_top - 4 * 1.84 - 0.7 - 1.4 - 2.76}]
 cap 16 5.52 4.12 $cr2_y 1
 set turn1 [expr {$chan(gt,top) - 0.3}]
@@ -536,21 +556,23 @@ paint_rect m4 7.3 [expr {$turn2 - 0.2}] 7.7 [track m cr2_top]
 paint_rect m4 0.8 [expr {$turn2 - 0.2}] 7.7 [expr {$turn2 + 0.2}]
 paint_rect m4 0.8 [expr {$cr2_y + 1.0}] 1.2 [expr {$turn2 + 0.2}]
 
+puts "drawing the tracks"
 draw_tracks
 
-# Ports
+# Label the ports
 pin inp metal3 -4.2 [track t inp]
 pin inn metal3 4.2 [track t inn]
 pin start metal3 -11.1 [track t start]
 pin lp_en metal2 10.5 [track g2 lp_en]
 pin ln_en metal2 2.5 [track g2 ln_en]
 pin trig metal2 8.5 [track g2 trig]
-pin outp metal3 -9.7 [track n outp]
-pin outn metal3 9.7 [track n outn]
+pin outp metal3 -9.7 [track n outp] 0.6
+pin outn metal3 9.7 [track n outn] 0.6
 pin valid metal3 1.72 [track n valid]
 pin vdd_fia metal3 -14.55 [track t vdd_fia]
 pin vdd metal3 15.2 [track l vdd]
 pin vss metal3 -15.2 [track m vss]
+foreach {net x} $trim_pins { pin $net metal2 $x [track gt $net] }
 select top cell
 gds write $out
 puts "LAYOUT DONE"

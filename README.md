@@ -2,7 +2,7 @@
 
 westfold-sar is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 for a multi-channel wearable biopotential chip. It samples on the top plates of two split binary capacitor arrays through bootstrapped switches and converts in 11 asynchronous decisions, one of them redundant. Its comparator is a floating-inverter amplifier (FIA) with a latch that detects the noise-critical moment: a large residue fires the latch by itself in low-power mode, and only a small one pays for low-noise mode. A 5-bit capacitive trim on the FIA outputs cancels the comparator's offset. The SAR logic captures each decision in set-reset flags that the comparator sets directly, so no clock samples a decision. Supply is 1.62 to 1.98 V, temperature 0 to 70 C, and full scale is 2.4 Vpp differential around 0.9 V.
 
-Every analog block is a transistor-level xschem schematic, the SAR logic runs as sky130_fd_sc_hd transistor netlists with junction areas and wire loads, and nothing is drawn yet.
+Every analog block is a transistor-level xschem schematic, the SAR logic runs as sky130_fd_sc_hd transistor netlists with junction areas and wire loads, and only the comparator is drawn (doc/comparator_layout.md).
 
 ```
             clk   pd   trim[4:0]                           dout[9:0]  done
@@ -46,7 +46,7 @@ The comparator's noise is an estimate from .noise at the FIA's mid-integration o
 
 ## Getting started
 
-You need the tools of this machine: ngspice, xschem, Yosys with read_slang, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys with read_slang, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
 Build the netlists and convert a -1 dBFS sine at the typical corner, printing the 16 codes, ENOB and power (about 13 minutes of one core):
 
@@ -68,7 +68,7 @@ Both commands install the pinned Python packages of requirements.txt first. `mak
 | --- | --- | --- |
 | tgate | xschem/tgate.sch | bootstrapped nfet_01v8_lvt 3 um on a 133 fF MIM boost capacitor, with a pfet_01v8 1 um in parallel (doc/blocks.md) |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref (doc/blocks.md) |
-| comparator | xschem/comparator.sch | first-cut FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md); the redrawn candidate is xschem/comparator_redrawn.sch (doc/comparator_redrawn.md) |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | redrawn FIA, noise-critical-moment latch, 5-bit trim (doc/comparator_redrawn.md), drawn in Magic (doc/comparator_layout.md); the first cut is described in doc/comparator.md |
 | delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only (doc/blocks.md) |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_delay.sv | set-reset decision flags, arming latches, settling delay, redundancy decode and output register, 128 hd cells built by `make logic` (doc/logic.md) |
 | westfold_sar | spice/westfold_sar.spice | the top, with vdd_fia tied to vdd |

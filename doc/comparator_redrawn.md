@@ -2,7 +2,7 @@
 
 The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch, with a pair of cross-connected detection devices that sense the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode, where the larger reservoir, the larger loads and the trim capacitors are switched in, and trig forces the latch.
 
-This redrawn comparator is not in the product yet. It meets its block benches at every corner, but the whole ADC converts wrongly with it at typical and fast (see the design failure note on the redrawn comparator in the ADC), so the ADC still instantiates the first cut (comparator document). The source is the schematic xschem/comparator_redrawn.sch, with the same ports and subcircuit name as the first cut. The reason for each size is written beside the device. To try it, copy it over xschem/comparator.sch and run `make netlists`, which writes build/xschem/comparator.spice, and then the benches below.
+This redrawn comparator is the product's comparator: xschem/comparator.sch is a copy of xschem/comparator_redrawn.sch, with the same ports and subcircuit name as the first cut. It meets its block benches at every corner, but the whole ADC converted wrongly with it at typical and fast (see the design failure note on the redrawn comparator in the ADC). The reason for each size is written beside the device. `make netlists` writes build/xschem/comparator.spice. The comparator is drawn in Magic, and its layout, extracted figures and open items are in the comparator layout document.
 
 ## Ports
 
@@ -51,7 +51,7 @@ Note that the output level after the helper share follows the supply and the thr
 
 ## Results
 
-All figures are from the schematic netlist (no layout yet). The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times (5.6 and 15.3 ns).
+All figures below are from the schematic netlist with the estimated wire loads that it carried before the layout was drawn. The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times (5.6 and 15.3 ns).
 
 | Figure | Typical | Slow | Fast | Bench |
 | --- | --- | --- | --- | --- |

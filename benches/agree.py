@@ -62,7 +62,8 @@ ADC_DECK = """* westfold-sar agreement segment {segment}
 vinput_p input_p 0 pwl({positive})
 vinput_n input_n 0 pwl({negative})
 vpowerdown pd_source 0 0
-.option klu bypass=1
+* device bypass lost a logic latch state in a sine conversion, so it is off here
+.option klu bypass=0
 .control
 set wr_singlescale
 set wr_vecnames

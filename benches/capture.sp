@@ -8,7 +8,9 @@ vinput_p input_p 0 pwl(0 {vcm+0.226} 1.05u {vcm+0.226} 1.06u {vcm-0.3005})
 vinput_n input_n 0 pwl(0 {vcm-0.226} 1.05u {vcm-0.226} 1.06u {vcm+0.3005})
 vpowerdown pd_source 0 0
 
-.option klu bypass=1
+* Device bypass is off: with it, an arming latch of the logic changed state with no input
+* change in a sine conversion at typical (simulation-cost note).
+.option klu bypass=0
 
 .control
 set wr_singlescale

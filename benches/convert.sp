@@ -8,7 +8,9 @@ vinput_p input_p 0 sin({vcm} {amplitude} {tone} 0 0 17.2)
 vinput_n input_n 0 sin({vcm} {-amplitude} {tone} 0 0 17.2)
 vpowerdown pd_source 0 0
 
-.option klu bypass=1
+* Device bypass is off: with it, an arming latch of the logic changed state with no input
+* change in a sine conversion at typical (simulation-cost note).
+.option klu bypass=0
 
 .control
 set wr_singlescale

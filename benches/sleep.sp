@@ -7,7 +7,9 @@ vinput_p input_p 0 {vcm+0.1}
 vinput_n input_n 0 {vcm-0.1}
 vpowerdown pd_source 0 {vdd}
 
-.option klu bypass=1
+* Device bypass is off: with it, an arming latch of the logic changed state with no input
+* change in a sine conversion at typical (simulation-cost note).
+.option klu bypass=0
 
 .control
 save i(vsupply) i(vreference)

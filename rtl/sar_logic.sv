@@ -86,7 +86,8 @@ module sar_logic (
   // last decision's output, and the delay line must have cleared, so it times the
   // next settling from its start.
   (* keep *) sky130_fd_sc_hd__nor4_1 u_idle (.A(outp), .B(outn), .C(valid), .D(settled), .Y(idle));
-  (* keep *) sky130_fd_sc_hd__and2_1 u_ready (.A(idle), .B(reset_n), .X(ready));
+  // ready fans out to 22 arming inputs, so it takes the x2 drive
+  (* keep *) sky130_fd_sc_hd__and2_2 u_ready (.A(idle), .B(reset_n), .X(ready));
 
   // Collect the listening decisions
   (* keep *) sky130_fd_sc_hd__nor4_1 u_quiet_0 (.A(listen[1]), .B(listen[2]), .C(listen[3]), .D(listen[4]), .Y(quiet[0]));

@@ -47,13 +47,13 @@ Note that the output level after the helper share follows the supply and the thr
 | detection devices | lvt nfet 4/0.15 | lowest threshold the kit offers; each discharges a small sense node of its own |
 | forced pair | lvt nfet 8/0.15 | drive from the low output level at the slow corner; its offset is divided by the low-noise gain |
 | cross-coupled pair | 1 um | regeneration after trig |
-| latch tail | nfet 0.5/1 | slow onset, so the forced pair sets the imbalance before the cross-coupled pair regenerates (see the design failure note on the redrawn comparator in the ADC) |
+| latch tail | two nfet 0.42/1.6 in parallel | slow onset, so the forced pair sets the imbalance before the cross-coupled pair regenerates (see the design failure note on the redrawn comparator in the ADC); two devices because one long gate does not fit the drawn latch row |
 | first output stage | nfet 1.0, pfet 0.42 | switches near 0.5 V, so a latch node that has only started to fall passes no runt to the logic |
 | later output stages | 0.84/1.68, 2/4 | 35 fF of logic on outp and outn |
 
 ## Results
 
-The figures below are from the schematic netlist. The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times. Every figure here was run on the schematic of this document, with the 0.5/1 latch tail and the low-threshold first output stage. The figures of the drawn comparator are in the layout section, and the sign-off figures of the README come from the CI run that it names.
+The figures below are from the schematic netlist. The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times. The figures here were run on the schematic with a single 0.5/1 latch tail, the low-threshold first output stage and the estimated wire loads that the schematic carried before it was drawn. The sign-off figures of the present schematic and of the drawn comparator are in the README and the comparator layout document. The figures of the drawn comparator are in the layout section, and the sign-off figures of the README come from the CI run that it names.
 
 | Figure | Typical | Slow | Fast | Bench |
 | --- | --- | --- | --- | --- |

@@ -6,4 +6,6 @@ The FIA outputs held the right sign at trig in every wrong decision (0.20 to 0.3
 
 Pacing the step near trig did not help reliably, because a paced window that opens on the delay generator's own nodes still let the step across the edge grow. The fix is in the circuit: the latch tail is now 0.5/1 um, so latch_tail falls over about a nanosecond, the forced pair sets the imbalance before the cross-coupled pair regenerates, and the error control takes several steps through the decision. With it the capture deck reads every decision right at all three corners (codes 709, 248, 248 at typical, 708, 250, 250 at slow and 712, 246, 246 at fast, `signoff sim signoff/adc.toml capture`). The energy ratio rose from 0.38 to 0.41 at typical and from 0.39 to 0.43 at fast, and the low-noise decision at the slow corner takes 25.4 ns (energy bench), inside the 30 ns of the stretch row.
 
+A single 0.5/1 device could not be drawn between the forced and the cross-coupled pairs, so the tail became two 0.42/1.6 devices in parallel at the ends of the latch row (about the same strength). With that tail the capture deck at fast read two decisions wrong again and the convert bench at fast gave 7.17 bits against 9.45 with the single device (schematic, device bypass off), so the decision at the fast corner still depends on how the simulator steps through the regeneration. The fast corner's function row stays open.
+
 The first-cut comparator, whose latch tail was also fast, is retired with this change.

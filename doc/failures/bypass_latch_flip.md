@@ -1,0 +1,7 @@
+# Whole ADC: device bypass lost a latch state
+
+With the low-threshold first output stage in the comparator, the convert bench at typical gave 6.21 bits: the fifteenth sample converted to 480 against 464. Its fourth decision (residue +0.8 mV) moved the array by 48 LSB at once, because the arming latch of decision 5 (sel_5) had risen about a nanosecond before decision 4 ended, while ready was low and neither flag of decision 4 was set. A static latch whose inputs do not change cannot change state, so the transient was wrong.
+
+The decks had `.option klu bypass=1`, which lets ngspice skip the evaluation of a device whose terminal voltages moved little since the last iteration. The same convert bench with bypass off gave 9.971 bits at typical (every code as in the run before the output-stage change) and 9.446 at fast, where the decisions had also gone wrong with bypass on. The transient decks of the whole ADC (convert, capture, wake, sleep and the agreement segments) therefore run with `.option klu bypass=0`. Bypass stays on in the comparator's own decks (energy and the trim front end), which have no logic.
+
+The cost is higher: the convert bench took 707 to 714 CPU-s at typical and fast without bypass, against 354 to 366 CPU-s with it, while other runs shared the machine.

@@ -107,7 +107,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        decision armed only once the comparator is idle, start derived from the decision that
        listens, so no setup or hold window remains.
      - Capture bench at typical (row capture, every decision read from the transient); logic
-       testbench in Icarus on RTL and gates; run in CI: no decision against its residue, codes 707, 251 and 251.
+       testbench in Icarus on RTL and gates; run in CI: no decision against its residue, codes 709, 249 and 249.
    * - C2
      - Unclocked flip-flops change state, and the same deck gives other codes under another linear
        solver, because the hd cell netlists carry no capacitance.
@@ -116,14 +116,15 @@ run that covers it. "Run" means the bench named has been run on the schematic at
        written by the netlist converter.
      - Capture deck under KLU and SPARSE at a 0.5 ns cap: the same 33 decisions and codes. At a 1 ns
        cap the codes differ, because a slow self-triggered decision completes within one time step;
-       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench in CI: error 0 LSB at every corner, but at fast one settled conversion differs by 4 LSB (pending).
+       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench in CI: error 0, 0 and 1 LSB at typical, slow and fast, and the three settled conversions equal at every corner.
    * - C3
      - 120 to 150 CPU-s a simulated microsecond, 92% of it in the logic; CI 55 minutes.
      - serious
-     - Logic of 1,052 transistors (from 1,926), KLU with bypass in the transient decks, the step
-       paced at about 0.5 ns only while a conversion runs.
-     - Convert bench at typical: 44.8 CPU-s a microsecond against 40, not met (pending). CI wall
-       time in the README.
+     - Logic of 1,052 transistors (from 1,926), KLU in the transient decks, the step paced at about
+       0.5 ns only while a conversion runs. Device bypass was tried and is off in the whole-ADC decks,
+       because it lost a logic latch state (design failure note on device bypass).
+     - Convert bench at typical: 22.4 CPU-s a microsecond with bypass, 43.7 without it (other runs
+       sharing the machine), against 40, not met (pending). CI wall time in the README.
    * - C4
      - The untrimmed low-noise offset has an rms of 9.5 mV over 16 samples, one sample beyond the trim
        range, and the low-power offset carries a systematic part of about 15 mV.

@@ -5,6 +5,7 @@
 # SIGNOFF_SPEC_FOLDER is a sign-off run's spec folder (build/signoff/adc/spec after signoff run),
 # TRIM_SWEEP_LOG the output of benches/blocks/comparator_trim.py.
 
+import importlib.util
 import json
 import re
 import sys
@@ -41,7 +42,10 @@ def spectrum(spec, output):
     folder = spec / "model" / "typical"
     parameters = corner.Parameters.from_mapping(json.loads((folder / "parameters.json").read_text()))
     units = netlist.array_units((folder / "cells.spice").read_text(), corner_cap="nom")
-    import model as model_bench  # noqa: E402  (benches/model.py)
+    # Load the model bench by path, because the model package has the same name
+    loader = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    model_bench = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(model_bench)
     record = corner.sine_record(parameters, units, model_bench.SAMPLES, model_bench.CYCLES,
                                 model_bench.AMPLITUDE, model_bench.RATE, model_bench.SEED)
     codes = np.asarray(record.codes, float)

@@ -21,26 +21,31 @@ vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout yet), the model's SNDR from the behavioural model with parameters from schematic block runs at each corner. "CI" is the whole sign-off run of `.ci/run` on a clean clone of the commit named in the last paragraph of this section, with the bench named after the comma. The other runs are testbenches in benches/blocks, named in the block documents.
+The datasheet (doc/datasheet.md) gives the ports, the timing, every figure by corner, the offsets before and after trim, power by block and area.
 
-| Figure | Limit | Typical | Slow | Fast | Run |
-| --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.838 | 10.059 | 4.663 | CI, convert |
-| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 30.56 | 24.39 | 38.41 | CI, convert |
-| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | CI, wake |
-| Power-down current, clock running (uA) | at most 2 at fast | | | 0.557 | CI, sleep |
-| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.0, 0.0, 0.5 | | | CI, agree |
-| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 707, 251, 251) | | | CI, capture |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.237 | 0.321 | 0.244 | CI, energy |
-| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 16.9 | 35.3 | 15.3 | CI, energy |
-| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.129 | | CI, noise |
-| Low-noise offset after trim, worst of 13 of 16 samples, 0 and 70 C (mV) | at most 2 | 2.031, 1.094 | | | CI, trim |
-| Low-power offset, worst of 13 of 16 samples, 0 and 70 C (mV) | at most 37.5 | 59.8, 35.2 | | | CI, trim |
-| Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | tgate bench |
-| Convert bench cost (CPU-s a simulated us) | 40 (plan) | 44.8 | 47.5 | | convert bench, timed |
-| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.827 | 60.835 | 60.956 | model bench, signoff sim on commit 00f00a0 (doc/model.md) |
+The whole ADC is simulated with every block as transistors: the comparator, the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The comparator is also drawn in Magic and judged extracted on its own (signoff/comparator.toml), but its extracted netlist is not yet in the whole-ADC rows (see the open items). The SNDR comes from the behavioural model with parameters from block runs at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of the commit named below, with the bench named after the comma.
 
-The sign-off run ends SIGNOFF OPEN. The ADC converts right at typical and slow, the agreement with the noiseless model, the wake-up error, power, power-down current, energy ratio and noise are met, and every decision of the capture pairs follows its residue. The fast corner misses the ENOB row, because two of its 16 codes lie 28 and 35 LSB off. The first-cut comparator is still in the product: three of its 16 mismatch samples lie beyond the trim range, its low-power offset exceeds the redundancy range in the worst samples, and its self-trigger does not fire at 60 mV at typical and slow. A redrawn comparator meets its own benches but converts wrongly in the whole ADC, so it is kept beside the product (doc/comparator_redrawn.md). Every open row is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 0571aad, whose circuits and benches are those of this commit.
+| Figure | Limit | Typical | Slow | Fast | Netlist | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 10.023 | 10.738 | 7.167 | schematic | CI, convert |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 33.80 | 27.41 | 45.61 | schematic | CI, convert |
+| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 1 | schematic | CI, wake |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.648 | schematic | CI, sleep |
+| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.5, 0.935, 0.612 | | | schematic | CI, agree |
+| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 709, 249, 249) | | | schematic | CI, capture |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.405 | 0.401 | 0.423 | schematic | CI, energy |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.520 | 0.768 | 0.537 | extracted | CI, comparator sign-off |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 17.8 | 26.7 | 16.1 | schematic | CI, energy |
+| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.120 | | schematic | CI, noise |
+| Low-noise offset before and after trim, worst of 16 samples, 0 and 70 C (mV) | at most 2 after | 7.66 before, 0.78 after | | | schematic | CI, trim |
+| Low-power offset, worst of 16 samples, 0 and 70 C (mV) | at most 37.5 | 5.86, 7.03 | | | schematic | CI, trim |
+| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 61.03 | 60.85 | 60.97 | model | CI, model |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL and gates | CI, logic |
+| Stock flow: violations, setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.613, 0.271 | | | routed logic | CI, flow |
+| Comparator area (um2) | | 3375.5 | | | layout | CI, comparator sign-off |
+| Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
+
+The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the ENOB at the fast corner, where one code lies 8 LSB off. The drawn comparator is DRC clean in both decks and matches its schematic, but extracted it misses the energy ratio, because its wiring adds about 200 fJ to every decision, so signoff/comparator.toml ends SIGNOFF OPEN too. All four planted faults are caught. Every open row, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit ee853f8 (1,257 s on 8 cores); the commit that records them changes the comparator's planted fault, the open items and the documents only.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -48,7 +53,7 @@ The comparator's noise is an estimate from .noise at the FIA's mid-integration o
 
 You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys with read_slang, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
-Build the netlists and convert a -1 dBFS sine at the typical corner, printing the 16 codes, ENOB and power (about 13 minutes of one core):
+Build the netlists and convert a -1 dBFS sine at the typical corner, printing the 16 codes, ENOB and power (about 12 minutes of one core):
 
 ```
 make typical
@@ -60,7 +65,7 @@ Run the measurement, model and logic tests (the command that CI runs):
 make test
 ```
 
-Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,733 s (29 minutes), most of it the 32 trim runs and the three 16-conversion sine transients of about 13 minutes each; a machine with fewer cores will take proportionally longer.
+Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,257 s (21 minutes), most of it the 32 trim runs and the three 16-conversion sine transients; a machine with fewer cores will take proportionally longer.
 
 ## Blocks
 
@@ -68,7 +73,7 @@ Both commands install the pinned Python packages of requirements.txt first. `mak
 | --- | --- | --- |
 | tgate | xschem/tgate.sch | bootstrapped nfet_01v8_lvt 3 um on a 133 fF MIM boost capacitor, with a pfet_01v8 1 um in parallel (doc/blocks.md) |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref (doc/blocks.md) |
-| comparator | xschem/comparator.sch, layout/comparator.tcl | redrawn FIA, noise-critical-moment latch, 5-bit trim (doc/comparator_redrawn.md), drawn in Magic (doc/comparator_layout.md); the first cut is described in doc/comparator.md |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md), drawn in Magic (doc/comparator_layout.md) |
 | delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only (doc/blocks.md) |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_delay.sv | set-reset decision flags, arming latches, settling delay, redundancy decode and output register, 128 hd cells built by `make logic` (doc/logic.md) |
 | westfold_sar | spice/westfold_sar.spice | the top, with vdd_fia tied to vdd |

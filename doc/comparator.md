@@ -2,7 +2,7 @@
 
 The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch, with a pair of cross-connected detection devices that sense the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode, where the larger reservoir, the larger loads and the trim capacitors are switched in, and trig forces the latch.
 
-Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. It replaced the first-cut comparator, whose input pair was about ten times too small in area for the offset target, whose self-trigger did not fire at the slow corner, and whose inner nodes floated in reset (design failure notes on the first-cut comparator and on the redrawn comparator in the ADC). The drawn layout is described in the comparator layout section below.
+Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. It replaced the first-cut comparator, whose input pair was about ten times too small in area for the offset target, whose self-trigger did not fire at the slow corner, and whose inner nodes floated in reset (design failure notes on the first-cut comparator and on the redrawn comparator in the ADC). The drawing is described in the comparator layout document.
 
 ## Ports
 

@@ -35,7 +35,7 @@ The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions,
 
 ## Performance
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit ee853f8, except where the last column names another run. "Schematic" means the transistor-level schematics with the logic as hd cell netlists, "extracted" the drawn comparator's extracted netlist (capacitance only), "model" the behavioural model with parameters from schematic block runs at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 46c26fa, except where the last column names another run. "Schematic" means the transistor-level schematics with the logic as hd cell netlists, "extracted" the drawn comparator's extracted netlist (capacitance only), "model" the behavioural model with parameters from schematic block runs at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
 
 | Figure | Limit | Typical | Slow | Fast | From |
 | --- | --- | --- | --- | --- | --- |

@@ -150,6 +150,19 @@ def pick_trim(shares):
 
 # Waveform files
 
+
+def bisect(predicate, false_side, true_side, steps):
+    """Middle of the last interval after halving it steps times; predicate is true on true_side's side."""
+    if not isinstance(steps, int) or steps < 1:
+        raise MeasureError(f"bisect needs a whole number of steps, not {steps!r}")
+    for _ in range(steps):
+        middle = (false_side + true_side) / 2
+        if predicate(middle):
+            true_side = middle
+        else:
+            false_side = middle
+    return (false_side + true_side) / 2
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     try:

@@ -101,14 +101,7 @@ def firing_edge(front_end, sign):
         return sign * math.inf
     if fires(-sign * EDGE_SPAN):
         raise measure.MeasureError(f"the latch fires {'up' if sign > 0 else 'down'} by itself at both ends of +/-{EDGE_SPAN * 1e3:.0f} mV")
-    inside, outside = -sign * EDGE_SPAN, sign * EDGE_SPAN
-    for _ in range(EDGE_BISECTIONS):
-        middle = (inside + outside) / 2
-        if fires(middle):
-            outside = middle
-        else:
-            inside = middle
-    return (inside + outside) / 2
+    return measure.bisect(fires, -sign * EDGE_SPAN, sign * EDGE_SPAN, EDGE_BISECTIONS)
 
 
 def low_power_mode(upper, lower):

@@ -127,32 +127,20 @@ class FrontEnd:
 
     def offset_ln(self):
         """Input at which a forced low-noise decision flips, noiseless."""
-        low, high = -SEARCH_SPAN, SEARCH_SPAN
         self.set(test_sigma=0, lp_level=0)
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            self.set(test_offset=middle)
-            if self.decide(1)[0][0]:
-                high = middle
-            else:
-                low = middle
-        return (low + high) / 2
+        return measure.bisect(lambda value: self.decides_at(value, 0), -SEARCH_SPAN, SEARCH_SPAN, BISECTIONS)
+
+    def decides_at(self, value, column):
+        self.set(test_offset=value)
+        return self.decide(1)[0][column]
 
     def trigger_level(self, sign):
         """Smallest input of one sign that fires the latch by itself in low-power mode."""
-        low, high = 0.0, TRIGGER_SPAN
         self.set(test_sigma=0, lp_level=1)
-        self.set(test_offset=sign * high)
-        if not self.decide(1)[0][1]:
+        if not self.decides_at(sign * TRIGGER_SPAN, 1):
             raise measure.MeasureError(f"the latch does not fire by itself at {sign * TRIGGER_SPAN * 1e3:+.0f} mV")
-        for _ in range(TRIGGER_BISECTIONS):
-            middle = (low + high) / 2
-            self.set(test_offset=sign * middle)
-            if self.decide(1)[0][1]:
-                high = middle
-            else:
-                low = middle
-        return sign * (low + high) / 2
+        level = measure.bisect(lambda value: self.decides_at(sign * value, 1), 0.0, TRIGGER_SPAN, TRIGGER_BISECTIONS)
+        return sign * level
 
     def offset_lp(self):
         positive, negative = self.trigger_level(1), self.trigger_level(-1)

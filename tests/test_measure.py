@@ -208,3 +208,25 @@ def test_codes_at_rejects_undecided_bit_and_outside_instant():
         measure.codes_at(time, [np.array([0.9, 0.9])], [0.5], 0.9)
     with pytest.raises(MeasureError):
         measure.codes_at(time, [np.zeros(2)], [2.0], 0.9)
+
+
+# Bisection
+
+def test_bisect_finds_a_known_threshold():
+    assert measure.bisect(lambda value: value > 0.3, 0.0, 1.0, 20) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_bisect_works_with_the_true_side_below():
+    assert measure.bisect(lambda value: value < -0.2, 1.0, -1.0, 20) == pytest.approx(-0.2, abs=1e-5)
+
+
+def test_bisect_asks_once_a_step():
+    asked = []
+    measure.bisect(lambda value: asked.append(value) or False, 0.0, 1.0, 7)
+    assert len(asked) == 7
+
+
+@pytest.mark.parametrize("steps", [0, -3, 2.5, "8"])
+def test_bisect_refuses_a_garbled_step_count(steps):
+    with pytest.raises(MeasureError):
+        measure.bisect(lambda value: True, 0.0, 1.0, steps)

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
 from session import Session  # noqa: E402
 
 FIRST = 0.3
@@ -27,14 +28,7 @@ def main():
     # Bisect the second decision's offset after a large decision of each sign
     offsets = {}
     for first in (FIRST, -FIRST):
-        low, high = -SPAN, SPAN
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            if second_high(first, middle):
-                high = middle
-            else:
-                low = middle
-        offsets[first] = (low + high) / 2
+        offsets[first] = measure.bisect(lambda value: second_high(first, value), -SPAN, SPAN, BISECTIONS)
         print(f"comparator_history: after {first * 1e3:+.0f} mV and {GAP * 1e9:.1f} ns of reset: offset {offsets[first] * 1e3:+.4f} mV", flush=True)
     session.close()
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
 from session import Session  # noqa: E402
 
 CODES = range(32)
@@ -27,14 +28,7 @@ def main():
         return session.value("vo", "meas tran vo find v(outp) at=39n\nprint vo") > 0.9
 
     def offset(code):
-        low, high = -SPAN, SPAN
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            if decide(middle, code):
-                high = middle
-            else:
-                low = middle
-        return (low + high) / 2
+        return measure.bisect(lambda value: decide(value, code), -SPAN, SPAN, BISECTIONS)
 
     # Sweep every code at 27 C and 1.8 V
     offsets = []

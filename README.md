@@ -45,7 +45,7 @@ The whole ADC is simulated with every block as transistors: the comparator, the 
 | Comparator area (um2) | | 3375.5 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the ENOB at the fast corner, where one code lies 8 LSB off. The drawn comparator is DRC clean in both decks and matches its schematic, but extracted it misses the energy ratio, because its wiring adds about 200 fJ to every decision, so signoff/comparator.toml ends SIGNOFF OPEN too. All four planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's detection gates and the drawn latch gates). Every open row, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 46c26fa, with an empty HOME: it passed in 1,174 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. The commit that records them changes documents only.
+The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the ENOB at the fast corner, where one code lies 8 LSB off. The drawn comparator is DRC clean in both decks and matches its schematic, but extracted it misses the energy ratio, because its wiring adds about 200 fJ to every decision, so signoff/comparator.toml ends SIGNOFF OPEN too. All four planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's detection gates and the drawn latch gates). Every open row, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 46c26fa, with an empty HOME: it passed in 1,174 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. A second clean-clone run on commit cf788b6, which moved the benches' bisection loops into one helper, printed the same figures in 1,178 s. Later commits change documents only.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 

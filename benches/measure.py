@@ -148,8 +148,7 @@ def pick_trim(shares):
     raise MeasureError(f"pick_trim: no code crosses one half (shares {values.min():.3f} to {values.max():.3f})")
 
 
-# Waveform files
-
+# Flip points
 
 def bisect(predicate, false_side, true_side, steps):
     """Middle of the last interval after halving it steps times; predicate is true on true_side's side."""
@@ -162,6 +161,9 @@ def bisect(predicate, false_side, true_side, steps):
         else:
             false_side = middle
     return (false_side + true_side) / 2
+
+
+# Waveform files
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""

@@ -146,7 +146,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
      - Bootstrapped nfet_01v8_lvt with a small pfet in parallel.
-     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: 10.06 bits in CI.
+     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: 10.738 bits in CI.
    * - C7
      - The schematic was written by a script, and the comparator note quoted runs without committed
        benches; three set-up commands; the main job took about an hour.

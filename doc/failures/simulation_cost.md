@@ -29,3 +29,9 @@ Of the analysis time, 72% is spent loading the device models and 12% factoring t
 | Convert bench, slow, paced step | 777 s | 16.35 us | 47.5 |
 
 These are above the 40 CPU-s a microsecond that the plan budgets, after three attempts: the smaller logic with KLU, a coarser step with tighter error control, and the paced step. Each convert run stays under 15 minutes. The trim bench's front end paces its step the same way, at about 0.05 ns from trig until valid, because the latch resolves within a fraction of a nanosecond and coarse steps can move a forced decision by millivolts.
+
+## With the redrawn comparator
+
+The capture deck was run again at typical with the redrawn comparator (single 0.5/1 latch tail, low-threshold output stage, bypass on). KLU and SPARSE at the paced 0.5 ns step gave 709, 248, 248 and 710, 248, 248, within 1 LSB; SPARSE took 208 s of CPU. With the pacing tone halved, so that the step grows to about 1 ns during conversions, a decision of the first conversion ended without an output (start rose at 452 ns and no decision followed), so the 1 ns cap still does not agree and stays open. These runs were made on copies of the deck with the `.option` line or the pacing tone changed, and were not repeated with the present two-device tail or with bypass off.
+
+With bypass on, the convert bench cost 366 CPU-s at typical (22.4 CPU-s a simulated microsecond). Bypass lost a logic latch state (design failure note on device bypass) and is now off, and the same bench then took 714 CPU-s at typical and 707 at fast with other runs sharing the machine (43.7 and 43.2 CPU-s a microsecond), against the plan's 40.

@@ -8,14 +8,27 @@ from measure import MeasureError
 
 def batch(deck, folder, log_name):
     """Run a deck in ngspice's batch mode in the folder and return what it printed; any error raises."""
+    return batches([(deck, log_name)], folder)[0]
+
+
+def batches(runs, folder):
+    """Run (deck, log name) pairs side by side, one ngspice batch process each, and return what each
+    printed; an error in any of them raises once all have ended."""
     folder = Path(folder)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / log_name).write_text(text)
-    errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return text
+    started = [(deck, log_name, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                                                  stderr=subprocess.STDOUT, text=True))
+               for deck, log_name in runs]
+    texts, failures = [], []
+    for deck, log_name, process in started:
+        text, _ = process.communicate()
+        (folder / log_name).write_text(text)
+        errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))]
+        if process.returncode != 0 or errors:
+            failures.append(f"ngspice failed on {deck}: {(errors or ['exit code %d' % process.returncode])[0]}")
+        texts.append(text)
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return texts
 
 
 class Session:

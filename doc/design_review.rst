@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work against the requirements alone. Each row gives the failing
 case that was shown, its severity, the fix taken into the plan (or the reason for none), and the test or
-run that covers it. "Run" means the bench named has been run on the schematic at the corner given;
-"not run" means the check exists only as a bench or a row so far.
+run that covers it. "Run" means the bench named has been run at the corner given, on the schematic
+unless the row says extracted; "not run" means the check exists only as a bench or a row so far. Since the
+comparator was drawn, every whole-ADC and comparator row simulates its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -114,17 +115,20 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - serious
      - Junction areas and perimeters on every hd transistor and a wire load on every logic net,
        written by the netlist converter.
-     - Capture deck under KLU and SPARSE at a 0.5 ns cap: the same 33 decisions and codes. At a 1 ns
-       cap the codes differ, because a slow self-triggered decision completes within one time step;
-       the cap stays at 0.5 ns while a conversion runs (simulation-cost note). Wake bench in CI: error 0, 0 and 1 LSB at typical, slow and fast, and the three settled conversions equal at every corner.
+     - Run, extracted. Capture deck at typical under KLU and SPARSE, at a paced 0.5 and 1 ns step and with
+       device bypass on: the same 33 decisions and codes 711, 247 and 247 in every run, once the error
+       control's charge tolerance was set below the charge that a logic net moves (design failure note
+       on the charge tolerance, simulation-cost note). Wake bench: error 0 LSB at typical, slow and
+       fast, with every conversion after release equal to the settled one.
    * - C3
      - 120 to 150 CPU-s a simulated microsecond, 92% of it in the logic; CI 55 minutes.
      - serious
      - Logic of 1,052 transistors (from 1,926), KLU in the transient decks, the step paced at about
        0.5 ns only while a conversion runs. Device bypass was tried and is off in the whole-ADC decks,
        because it lost a logic latch state (design failure note on device bypass).
-     - Convert bench at typical: 22.4 CPU-s a microsecond with bypass, 43.7 without it (other runs
-       sharing the machine), against 40, not met (pending). CI wall time in the README.
+     - Convert bench: with the charge tolerance set it costs more than before (simulation-cost note),
+       against 40 CPU-s a microsecond, not met (pending). It now converts its 16 samples in two
+       transients side by side, so no single run takes the whole sine. CI wall time in the README.
    * - C4
      - The untrimmed low-noise offset has an rms of 9.5 mV over 16 samples, one sample beyond the trim
        range, and the low-power offset carries a systematic part of about 15 mV.
@@ -139,14 +143,17 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - serious
      - Redrawn comparator: detection devices on their own sense nodes, an output reset that keeps the
        FIA's output level within its swing at every corner, Cr1 sized for the slow corner.
-     - Run. Energy bench at typical, slow and fast: fires by itself at 60 mV and not at 25 mV of either
-       sign. At the crossing of slow transistors with low passives it does not fire at 60 mV (crossing
-       corners document, pending).
+     - Run. Energy bench on the schematic at typical, slow and fast: fires by itself at 60 mV and not at
+       25 mV of either sign. Extracted, it decides 60 mV before ln_en only at fast, and at slow not even
+       100 mV (comparator layout document, pending as the self-trigger level). At the crossing of slow
+       transistors with low passives the schematic does not fire at 60 mV (crossing corners document,
+       pending).
    * - C6
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
      - Bootstrapped nfet_01v8_lvt with a small pfet in parallel.
-     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow: 10.738 bits in CI.
+     - Tgate testbench at slow: 0.028 kOhm, met; convert bench at slow, extracted comparator: 10.01
+       bits (signoff sim, CI figure in the README).
    * - C7
      - The schematic was written by a script, and the comparator note quoted runs without committed
        benches; three set-up commands; the main job took about an hour.
@@ -159,6 +166,7 @@ run that covers it. "Run" means the bench named has been run on the schematic at
      - latch_tail, tail_stack, head and tail had no reset, so the state before a decision followed the
        previous one.
      - moderate
-     - Redrawn comparator, now in the product: every inner node is reset while start is low.
+     - Redrawn comparator, now in the product: every inner node is reset while start is low, and the
+       latch's inner nodes and tail stay precharged until the latch fires.
      - Run. Offset-after-decision bench at typical with 3 ns of reset: +0.0012 mV after +300 mV and
        +0.0012 mV after -300 mV.

@@ -238,7 +238,7 @@ set bottom [build_stack 0.0 {
     {channel l {vss fa fb sense_a sense_b latch_tail pair_a pair_b latch_a latch_b
         {outp_first outn_first} {outp_mid outn_mid} {outp outn} detected vdd}}
     {row latch_p p down 2.0}
-    {channel g {start latch_b latch_a sense_a sense_b {outp_first outn_first} {outp_mid outn_mid}}}
+    {channel g {fire start latch_b latch_a sense_a sense_b {outp_first outn_first} {outp_mid outn_mid}}}
     {row logic1_n n up 1.0}
     {channel n {vss {detected_s1 detected_s2 outp_first outn_first} {detected outp_mid outn_mid} {outp outn run_s}
         {start_b undecided_s fire_s} {cr1_on go_p} {cr1_on_b run_d valid low_noise_b} {run_b decided undecided go_b}
@@ -311,10 +311,10 @@ tap -11.0 latch_n vss
 tap 11.0 latch_n vss
 
 # Draw the latch p-channel row
-mos pfet_01v8 1 0.15 0.0 latch_p {vdd latch_tail} {start}
+mos pfet_01v8 1 0.15 0.0 latch_p {vdd latch_tail} {fire}
 pair pfet_01v8 0.42 0.15 1.0 latch_p {sense_a vdd} {start}
 pair pfet_01v8 0.42 0.15 2.0 latch_p {detected vdd} {sense_a}
-pair pfet_01v8 0.5 0.15 3.0 latch_p {pair_a vdd} {start}
+pair pfet_01v8 0.5 0.15 3.0 latch_p {pair_a vdd} {fire}
 pair pfet_01v8 0.5 0.15 4.0 latch_p {latch_a vdd} {start}
 pair pfet_01v8 1 0.15 5.0 latch_p {latch_a vdd} {latch_b}
 pair pfet_01v8 0.42 0.15 6.2 latch_p {outp_first vdd} {latch_a}
@@ -432,7 +432,7 @@ vertical cr1_on_b -11.8 {t n g2 n2}
 vertical start_b -12.5 {t b n g2 n2 gt}
 vertical low_noise 10.4 {b n n2}
 vertical low_noise_b 11.1 {t n g2 n2}
-vertical fire 11.8 {b n n2}
+vertical fire 11.8 {b g n n2}
 vertical run_d -6.72 {n g2 n2}
 vertical run_b -5.72 {n g2 n2}
 vertical run -4.72 {n g2 n2}

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-import convert_post  # noqa: E402
+import convert  # noqa: E402
 import measure  # noqa: E402
 from model import corner, netlist  # noqa: E402
 
@@ -67,11 +67,8 @@ def codes(spec, output):
     for name in CORNERS:
         folder = spec / "convert" / name
         vdd = {"typical": 1.8, "slow": 1.62, "fast": 1.98}[name]
-        time, columns = measure.read_wrdata(folder / "convert.txt", convert_post.BITS)
-        instants = [convert_post.FIRST_FALL + (index + 0.8) * convert_post.PERIOD
-                    for index in range(convert_post.CONVERSIONS)]
-        values = measure.codes_at(time, columns, instants, vdd / 2)
-        bits, _ = measure.enob(np.array(values), convert_post.CYCLES)
+        values, _ = convert.read_codes(folder, vdd)
+        bits, _ = measure.enob(np.array(values), convert.CYCLES)
         axes.plot(range(len(values)), values, "o-", markersize=3, linewidth=0.6, label=f"{name}, {bits:.2f} bits")
     axes.set(xlabel="sample", ylabel="code", title="Transistor ADC, -1 dBFS sine, 16 conversions")
     axes.legend(fontsize=7)

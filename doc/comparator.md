@@ -20,7 +20,7 @@ Its source is the schematic xschem/comparator.sch, which you edit in xschem or a
 
 ## Operation
 
-While start is low, head, tail and both FIA outputs are held at vdd_fia, so neither inverter conducts whatever the top-plate voltage. The output helpers, the low-noise load nodes with the trim units, and the middle nodes of the trim units are held at vss, and the low-noise load helpers at vdd_fia. Cr1 and Cr2 are recharged across vdd_fia and vss. The latch nodes, the latch's inner nodes, the latch tail and the two sense nodes are precharged to vdd. No node is left floating and no path conducts, so the comparator draws only leakage in reset.
+While start is low, head, tail and both FIA outputs are held at vdd_fia, so neither inverter conducts whatever the top-plate voltage. The output helpers, the low-noise load nodes with the trim units, and the middle nodes of the trim units are held at vss, and the low-noise load helpers at vdd_fia. Cr1 and Cr2 are recharged across vdd_fia and vss. The latch nodes, the latch's inner nodes, the latch tail and the two sense nodes are precharged to vdd. The inner nodes and the latch tail stay precharged until fire rises, as in any StrongARM latch, so they cannot take up charge from the falling FIA outputs through the forced pair's gate overlap while the FIA integrates (see the design failure note on the redrawn comparator in the ADC). No node is left floating and no path conducts, so the comparator draws only leakage in reset.
 
 When start rises, each output shares its charge with its helper and comes down to about half the supply. Three gates later Cr1 is switched across head and tail, and the FIA integrates on Cr1 with the outputs and helpers as its load (low-power mode). Each detection device has its gate on one FIA output and its source on the other. Once the FIA's differential output passes its threshold, it discharges its sense node. With lp_en high, the symmetric NAND of the sense nodes fires the latch tail, the forced pair resolves the latch from the same outputs, and outp or outn rises. As soon as either output is high, run falls and disconnects the reservoirs, so a large input costs only part of Cr1's charge and never touches Cr2.
 

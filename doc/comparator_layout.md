@@ -6,7 +6,7 @@ The comparator and its trim capacitors are drawn in Magic by layout/comparator.t
 
 ## Floorplan
 
-The cell is 30.9 um wide and 109.2 um tall. From the top down you will find the capacitors Cr1 and the helpers, the FIA rows, the latch rows, two rows of control logic, the trim switches, the trim array and Cr2.
+The cell is 30.9 um wide and 109.7 um tall. From the top down you will find the capacitors Cr1 and the helpers, the FIA rows, the latch rows, two rows of control logic, the trim switches, the trim array and Cr2.
 
 | Region | Contents |
 | --- | --- |
@@ -14,7 +14,7 @@ The cell is 30.9 um wide and 109.2 um tall. From the top down you will find the 
 | FIA p-channel row | the p-channel input pair in the middle, then the head and tail resets, the Cr1 and Cr2 recharge and reservoir switches, and the helper and load switches on each side |
 | FIA n-channel row | the lvt input pair as one ten-finger device, then the n-channel halves of the same switches |
 | Latch n-channel row | detection devices, forced pair, latch tail and cross-coupled n-channel pair |
-| Latch p-channel row and first logic row | precharge, cross-coupled p-channel pair, the detection NAND and the output buffers of outp (left) and outn (right) |
+| Latch p-channel row and first logic row | precharge, cross-coupled p-channel pair, the detection NAND and the output buffers of outp (left) and outn (right); the inner-node and latch-tail precharge gates take fire from their own track in the channel below the row |
 | Second logic row pair | start inverter, run and reservoir controls, low-noise NAND, undecided and decided gates, valid buffers, the self-trigger gate and the fire NOR |
 | Trim switches | for each bit the a-side and b-side steering switches, the middle-node reset and the bit's inverter, then the fixed unit's switches |
 | Trim array | 12 columns of 1 um MIM units, trim_unit units over trim_mid units |
@@ -56,25 +56,27 @@ Metal4 is free over most of the transistor rows, so a level above can drop onto 
 
 ## Results
 
-The figures come from the comparator sign-off run (`signoff run signoff/comparator.toml`) on the commit that added this document. The energy bench simulates the extracted comparator (capacitance only) with the delay generator's schematic, which [spice] include gives as a model file because the delay generator is not drawn.
+The figures come from the comparator sign-off run (`signoff run signoff/comparator.toml`) on the commit that added the fire track for the precharge of the latch's inner nodes; the README names the CI run of the same figures. The energy bench simulates the extracted comparator (capacitance only) with the delay generator's schematic, which [spice] include gives as a model file because the delay generator is not drawn. The whole-ADC rows of signoff/adc.toml simulate the same extracted comparator.
 
 | Figure | Value |
 | --- | --- |
-| Area (lvs check) | 3375.5 um2, against about 3,000 um2 planned |
+| Area (lvs check) | 3388.5 um2, against about 3,000 um2 planned |
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 154 devices and 17 ports match |
-| Wiring capacitance (pex check) | 550.3 fF |
+| LVS | 155 devices and 17 ports match |
+| Wiring capacitance (pex check) | 555.1 fF |
 | Planted layout fault (cross-coupled gates on their own side) | caught by lvs |
 
 | Energy bench, extracted | Typical | Slow | Fast |
 | --- | --- | --- | --- |
-| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.5026 | 0.4962 | 0.5017 |
-| FIA energy at 100 mV, 0.5 mV (fJ) | 572, 1138 | 399, 804 | 818, 1631 |
-| Decision at 100 mV, 0.5 mV, from start (ns) | 4.13, 17.37 | 8.52, 32.52 | 2.83, 16.50 |
-| Self-fires at +25, -25, +60, -60 mV | no, no, yes, yes | no, no, no, no | no, no, yes, yes |
-| Self-fires at 100 mV | yes | no | yes |
+| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.5209 | 0.7685 | 0.5384 |
+| FIA energy at 100 mV, 0.5 mV (fJ) | 613, 1177 | 651, 847 | 895, 1663 |
+| Decision at 100 mV, 0.5 mV, from start (ns) | 5.65, 21.69 | 12.19, 43.90 | 3.96, 18.87 |
+| Decided before ln_en at +25, -25, +60, -60 mV | no, no, no, no | no, no, no, no | no, no, yes, yes |
+| Decided before ln_en at 100 mV | yes | no | yes |
 
-The sign-off run ends SIGNOFF OPEN: the energy ratio row and the self-trigger at the slow corner are listed in signoff/pending.
+The sign-off run ends SIGNOFF OPEN: the energy ratio row is listed in signoff/pending, with the self-trigger level. At typical the detection fires the latch at 60 mV about 0.6 ns before ln_en, but the slow-onset latch tail brings the output about 1.8 ns after it, so the bench counts the decision as a low-noise one. At slow the FIA's outputs sit near 0.6 V, where the lvt forced pair barely conducts at ss and 0 C, so the latch takes about 20 ns to resolve a 0.5 mV decision after trig.
+
+An earlier drawing, with a single 0.5/1 latch tail and the inner nodes released at start, gave energy ratios of 0.5026, 0.4962 and 0.5017 and fired at 60 mV at typical and fast.
 
 ## Wiring capacitance
 
@@ -85,18 +87,20 @@ The extracted wiring is far above the schematic's former estimates, because ever
 | inp, inn | 10.4, 11.0 | 3 |
 | fa, fb | 24.1, 22.0 | 3 |
 | head, tail | 15.1, 12.8 | 3 |
-| latch_a, latch_b | 13.4, 14.2 | 1 |
-| latch_tail | 10.6 | 1 |
-| sense_a, sense_b | 8.5, 8.0 | 0.5 |
-| outp, outn, valid | 4.9, 4.9, 3.5 | 2 |
+| latch_a, latch_b | 13.4, 14.4 | 1 |
+| latch_tail | 10.4 | 1 |
+| pair_a, pair_b | 8.5, 7.6 | none |
+| sense_a, sense_b | 8.7, 8.2 | 0.5 |
+| fire | 20.3 | none |
+| outp, outn, valid | 5.0, 5.0, 3.5 | 2 |
 
 The input wiring adds about 11 fF to each top plate on top of the comparator's 34.5 fF input capacitance in reset at 0.9 V (schematic figure). That leaves about 44 fF of the 90 fF budget for the sampling switch and the array's wiring, which are not drawn yet.
 
-fa carries 2.1 fF more than fb, and sense_a 0.5 fF more than sense_b. The FIA outputs lie on different tracks of the same channels, so each meets different neighbours (fa is one track nearer vdd_fia and head). This systematic difference adds to the comparator's offset and is not yet measured on the extracted netlist.
+fa carries 2.1 fF more than fb, and sense_a 0.5 fF more than sense_b (the per-net sums of the extracted netlist). The FIA outputs lie on different tracks of the same channels, so each meets different neighbours (fa is one track nearer vdd_fia and head). This systematic difference adds to the comparator's offset and is not yet measured on the extracted netlist.
 
 ## Why the energy ratio is missed
 
-The schematic without wire loads gives an energy ratio of 0.3619 at typical, and the extracted comparator 0.5026. The wiring adds about 200 fJ to every decision, at 100 mV and at 0.5 mV alike, because vdd_fia recharges fa, fb and tail from their decision levels after each reset. At 100 mV the self-trigger also fires later, since the detection and quench path (detected, go_b, fire, the latch, undecided, decided, run and cr1_on) now drives its wiring.
+The schematic without wire loads gave an energy ratio of 0.3619 at typical with the single latch tail (0.41 with the present tail), and that drawing extracted 0.5026. The wiring adds about 200 fJ to every decision, at 100 mV and at 0.5 mV alike, because vdd_fia recharges fa, fb and tail from their decision levels after each reset. At 100 mV the self-trigger also fires later, since the detection and quench path (detected, go_b, fire, the latch, undecided, decided, run and cr1_on) now drives its wiring.
 
 To find out whether a better drawing could reach 0.45, the wiring capacitors of the first drawing's extracted netlist were scaled on chosen nets and the energy deck rerun at typical. Splitting the tail track and moving the fire track away from fb then brought the drawing from 0.5069 to 0.5026. These runs were made by hand on copies of the sign-off's deck and are not a committed bench.
 

@@ -35,3 +35,20 @@ These are above the 40 CPU-s a microsecond that the plan budgets, after three at
 The capture deck was run again at typical with the redrawn comparator (single 0.5/1 latch tail, low-threshold output stage, bypass on). KLU and SPARSE at the paced 0.5 ns step gave 709, 248, 248 and 710, 248, 248, within 1 LSB; SPARSE took 208 s of CPU. With the pacing tone halved, so that the step grows to about 1 ns during conversions, a decision of the first conversion ended without an output (start rose at 452 ns and no decision followed), so the 1 ns cap still does not agree and stays open. These runs were made on copies of the deck with the `.option` line or the pacing tone changed, and were not repeated with the present two-device tail or with bypass off.
 
 With bypass on, the convert bench cost 366 CPU-s at typical (22.4 CPU-s a simulated microsecond). Bypass lost a logic latch state (design failure note on device bypass) and is now off, and the same bench then took 714 CPU-s at typical and 707 at fast with other runs sharing the machine (43.7 and 43.2 CPU-s a microsecond), against the plan's 40.
+
+## With the charge tolerance set
+
+The decisions that differed between solvers, caps and bypass came from the error control's charge tolerance (design failure note on the charge tolerance). With `.option klu bypass=1 chgtol=1e-16` in every whole-ADC deck, the capture deck at typical with the extracted comparator gave these codes. Each run is a copy of the deck that signoff wrote, with its `.option` line, its `tran` line or the pacing tone changed, run with signoff's own .spiceinit; the CPU times were taken while six other runs shared the machine.
+
+| Solver, bypass, chgtol, step | Codes | Decisions against the first row | CPU |
+| --- | --- | --- | --- |
+| KLU, on, 1e-16, paced 0.5 ns | 711, 247, 247 | reference | 259 s |
+| KLU, on, 1e-16, paced 1 ns (tone halved) | 711, 247, 247 | all 33 equal | 262 s |
+| SPARSE, on, 1e-16, paced 0.5 ns | 711, 247, 247 | all 33 equal | 554 s |
+| KLU, off, 1e-15, paced 0.5 ns | 711, 247, 247 | all 33 equal | not timed |
+| SPARSE, off, 1e-15, paced 0.5 ns | 711, 247, 247 | all 33 equal | 387 s |
+| KLU, off, 1e-15, paced 1 ns (tone halved) | 707, 247, 247 | decisions 8 and 9 of the first conversion moved the array together | 200 s |
+
+At chgtol 1e-15 a 1 ns cap still let an arming latch switch inside one step: the error control scales the tolerance by trtol (7), so it must lie well below a net's switched charge divided by seven. At 1e-16 the codes no longer depend on the solver, the cap or bypass. The last decision of each conversion, at a residue under 1.5 mV, agrees in every run.
+
+The convert bench now converts its 16 samples in two transients of eight, side by side (benches/convert.py), each from reset with its own clock before the first sample and the sine shifted by eight periods in the second, and gives the same 16 codes as one transient (9.724 bits at typical with the extracted comparator, both ways). At typical it took 1,280 CPU-s for the two parts, 10 min 52 s of wall time with only short runs alongside: 76.6 CPU-s a simulated microsecond, against the plan's 40. In one transient the same conversions took about 1,320 CPU-s at typical, 1,220 at fast and 1,520 at slow (read from the process table every 20 s), with up to six other runs on the machine. Without the pacing tone, or with it at a quarter of its rate and a 2 ns cap, the capture deck took 263 and 271 CPU-s against 259 with the same decisions, so the error control, not the tone, now sets the step during conversions; the tone stays as a floor.

@@ -30,10 +30,11 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * pace the time step while a conversion runs
-* The source loads nothing but its own capacitor. Its 350 MHz tone is on only while clk
-* and done are low, so the error control keeps the step near 0.5 ns while the comparator
-* and logic act, and picks longer steps while the ADC tracks or waits for the clock.
-bpace pace 0 v = sin(2.2e9*time) * (1 - v(clk)/{vdd}) * (1 - v(done)/{vdd})
+* The source loads nothing but its own capacitor. Its 350 MHz tone is on only while clk,
+* done and pd are low, so the error control keeps the step near 0.5 ns at most while the
+* comparator and logic act, and picks longer steps while the ADC tracks, waits for the clock
+* or is powered down.
+bpace pace 0 v = sin(2.2e9*time) * (1 - v(clk)/{vdd}) * (1 - v(done)/{vdd}) * (1 - v(pd)/{vdd})
 cpace pace 0 1p
 
 xadc vinp vinn vref clk pd trim4 trim3 trim2 trim1 trim0

@@ -8,9 +8,9 @@ vinput_n input_n 0 {vcm-0.1}
 vpowerdown pd_source 0 {vdd}
 
 * The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
-* tolerance of the error control, which let latches switch inside one accepted step; chgtol is set
-* well below that charge (design failure note on the charge tolerance).
-.option klu bypass=1 chgtol=1e-16
+* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
+* trtol (7) is set below that charge (design failure note on the charge tolerance).
+.option klu bypass=1 chgtol=3e-16
 
 .control
 save i(vsupply) i(vreference)

@@ -6,4 +6,4 @@ The decks had `.option klu bypass=1`, which lets ngspice skip the evaluation of 
 
 The cost is higher: the convert bench took 707 to 714 CPU-s at typical and fast without bypass, against 354 to 366 CPU-s with it, while other runs shared the machine.
 
-The cause given above was wrong. The same flip, an arming latch rising while ready was low, later showed at fast with bypass off (design failure note on the charge tolerance). Both came from the error control's charge tolerance, which was larger than the charge that a logic net moves, so a latch that the Newton iteration settled in its other state inside one step passed the error check. With `chgtol=1e-16` the capture deck gives the same decisions with bypass on and off, under KLU and SPARSE, and at a 0.5 and a 1 ns cap, so the whole-ADC decks run with bypass on again.
+The cause given above was wrong. The same flip, an arming latch rising while ready was low, later showed at fast with bypass off (design failure note on the charge tolerance). Both came from the error control's charge tolerance, which was larger than the charge that a logic net moves, so a latch that the Newton iteration settled in its other state inside one step passed the error check. With the charge tolerance set, the capture deck at typical gave the same decisions with bypass on (chgtol 1e-16 and 3e-16) as with bypass off (1e-15), under KLU and SPARSE and at 0.5, 1 and 2 ns caps (simulation-cost note), so the whole-ADC decks run with bypass on again.

@@ -4,7 +4,7 @@ With the two-device latch tail the convert bench at fast gave 7.17 bits, and the
 
 A bistable latch has two solutions of the circuit equations, and a long implicit step can land the Newton iteration in the wrong one. The truncation-error control should then reject the step, but it compares each device's charge error with the larger of reltol times the charge and chgtol, whose default is 1e-14 C. The logic's nets carry 1.5 to 3 fF, so a full swing moves 3 to 6 fC, and the latch nodes of the comparator little more. Every such switching is below the default tolerance, so the error control never sees it, however wrong it is. The same blind spot let the comparator's latch regenerate inside one step (design failure note on the redrawn comparator in the ADC).
 
-The whole-ADC decks (convert, capture, wake, sleep and the agreement segments) now set `.option chgtol=1e-16`. The error control scales its tolerance by trtol (7), so the tolerance must lie well below a seventh of the smallest switched charge: at 1e-15 a 1 ns cap still let an arming latch switch inside one step (simulation-cost note). This is a statement about the circuit's charge scale, set once for every deck and every corner, not a setting chosen for a result. With it the codes no longer depend on the solver, the cap or device bypass, so bypass is on again.
+The whole-ADC decks (convert, capture, wake, sleep and the agreement segments) now set `.option chgtol=3e-16`. The error control scales its tolerance by trtol (7), so the tolerance must lie below a seventh of the smallest switched charge: at 1e-15 (7 fC after the scaling) a 1 ns cap still let an arming latch switch inside one step, while at 3e-16 (2.1 fC) and at 1e-16 (0.7 fC) the capture deck gave the same decisions at 0.5, 1 and 2 ns caps (simulation-cost note), and 3e-16 costs about a fifth less than 1e-16. This is a statement about the circuit's charge scale, set once for every deck and every corner, and each value was judged by whether the codes depend on the step, not by the codes themselves. With it the codes no longer depend on the solver, the cap or device bypass, so bypass is on again.
 
 | Run (capture deck, fast, paced 0.5 ns step, KLU, bypass off unless named) | Codes | Decisions | CPU |
 | --- | --- | --- | --- |

@@ -10,4 +10,4 @@ A single 0.5/1 device could not be drawn between the forced and the cross-couple
 
 The first-cut comparator, whose latch tail was also fast, is retired with this change.
 
-Two later findings closed this. The inner nodes pair_a and pair_b and the latch tail were released when start rose, so while the FIA integrated they floated and were pulled apart through the forced pair's gate overlap, against the decision. They now stay precharged until fire rises, as in any StrongARM latch (the DRC-clean drawing routes fire to their gates, area 3388.5 um2). And the decision that seemed to come from one time step came from the error control's charge tolerance, which let latches switch inside one accepted step (design failure note on the charge tolerance). With `chgtol=1e-16` the two-device tail decides every capture pair right at fast, and it stays because the drawing holds it.
+Two later findings closed this. The inner nodes pair_a and pair_b and the latch tail were released when start rose, so while the FIA integrated they floated and were pulled apart through the forced pair's gate overlap, against the decision. They now stay precharged until fire rises, as in any StrongARM latch (the DRC-clean drawing routes fire to their gates, area 3388.5 um2). And the decision that seemed to come from one time step came from the error control's charge tolerance, which let latches switch inside one accepted step (design failure note on the charge tolerance). With the charge tolerance set below a logic net's switched charge the two-device tail decides every capture pair right at fast, and it stays because the drawing holds it.

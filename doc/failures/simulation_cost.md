@@ -38,7 +38,7 @@ With bypass on, the convert bench cost 366 CPU-s at typical (22.4 CPU-s a simula
 
 ## With the charge tolerance set
 
-The decisions that differed between solvers, caps and bypass came from the error control's charge tolerance (design failure note on the charge tolerance). With `.option klu bypass=1 chgtol=1e-16` in every whole-ADC deck, the capture deck at typical with the extracted comparator gave these codes. Each run is a copy of the deck that signoff wrote, with its `.option` line, its `tran` line or the pacing tone changed, run with signoff's own .spiceinit; the CPU times were taken while six other runs shared the machine.
+The decisions that differed between solvers, caps and bypass came from the error control's charge tolerance (design failure note on the charge tolerance). With `.option klu bypass=1 chgtol=1e-16` in every whole-ADC deck, the capture deck at typical with the extracted comparator gave these codes. Each run is a copy of the deck that signoff wrote, with its `.option` line, its `tran` line or the pacing tone changed, run with signoff's own .spiceinit; the CPU times were taken while up to six other runs shared the machine.
 
 | Solver, bypass, chgtol, step | Codes | Decisions against the first row | CPU |
 | --- | --- | --- | --- |
@@ -48,7 +48,10 @@ The decisions that differed between solvers, caps and bypass came from the error
 | KLU, off, 1e-15, paced 0.5 ns | 711, 247, 247 | all 33 equal | not timed |
 | SPARSE, off, 1e-15, paced 0.5 ns | 711, 247, 247 | all 33 equal | 387 s |
 | KLU, off, 1e-15, paced 1 ns (tone halved) | 707, 247, 247 | decisions 8 and 9 of the first conversion moved the array together | 200 s |
+| KLU, on, 3e-16, paced 1 ns (tone halved) | 711, 247, 247 | all 33 equal | 202 s |
+| KLU, on, 3e-16, paced 2 ns (tone quartered, 2 ns cap) | 711, 247, 247 | all 33 equal | 208 s |
+| KLU, on, 3e-16, paced 0.5 ns, signoff sim with the tone off in power-down | 711, 247, 247 | codes equal | 228 s |
 
-At chgtol 1e-15 a 1 ns cap still let an arming latch switch inside one step: the error control scales the tolerance by trtol (7), so it must lie well below a net's switched charge divided by seven. At 1e-16 the codes no longer depend on the solver, the cap or bypass. The last decision of each conversion, at a residue under 1.5 mV, agrees in every run.
+At chgtol 1e-15 a 1 ns cap still let an arming latch switch inside one step: the error control scales the tolerance by trtol (7), so it must lie below a net's switched charge divided by seven. At 1e-16 and at 3e-16 the codes no longer depend on the solver, the cap or bypass. The last decision of each conversion, at a residue under 1.5 mV, agrees in every run. At slow, with 3e-16, the capture deck gave 709, 249 and 249 at the paced 0.5 ns step and at the halved tone with a 1 ns cap, with all 33 decisions equal (226 and 217 CPU-s), and at fast 713, 244 and 244 at 0.5 ns against 713, 245 and 244 with 1e-16, where decision 11 of the second conversion, at a residue of 0.5 mV, went the other way. The decks now use 3e-16, which costs about a fifth less than 1e-16.
 
 The convert bench now converts its 16 samples in two transients of eight, side by side (benches/convert.py), each from reset with its own clock before the first sample and the sine shifted by eight periods in the second, and gives the same 16 codes as one transient (9.724 bits at typical with the extracted comparator, both ways). At typical it took 1,280 CPU-s for the two parts, 10 min 52 s of wall time with only short runs alongside: 76.6 CPU-s a simulated microsecond, against the plan's 40. In one transient the same conversions took about 1,320 CPU-s at typical, 1,220 at fast and 1,520 at slow (read from the process table every 20 s), with up to six other runs on the machine. Without the pacing tone, or with it at a quarter of its rate and a 2 ns cap, the capture deck took 263 and 271 CPU-s against 259 with the same decisions, so the error control, not the tone, now sets the step during conversions; the tone stays as a floor.

@@ -97,9 +97,10 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - serious
      - The redrawn comparator, now in the product, integrates most of its charge in moderate
        inversion, so its trim weight moves less with the supply.
-     - Run. Comparator trim sweep at typical and 27 C: 0.969 mV a code at 1.8 V, +9.9% at 1.62 V and
-       -4.7% at 1.98 V. The largest untrimmed offset of the 16 samples is 7.66 mV, so half a step plus
-       9.9% of it is 1.24 mV against 2 mV.
+     - Run. Comparator trim sweep of the present schematic at typical and 27 C: 0.916 mV a code at
+       1.8 V, +9.3% at 1.62 V and -4.5% at 1.98 V. The largest untrimmed offset of the 16 samples
+       (trim bench, extracted comparator) is 6.41 mV, so half a step plus 9.3% of it is 1.06 mV
+       against 2 mV. The extracted comparator's weight over supply was not swept.
    * - C1
      - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
        cannot close, so decision 3 sees the same residue and the code is wrong.
@@ -135,9 +136,10 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - serious
      - Redrawn comparator with an input pair of pfet 16/0.18 and lvt nfet 8/0.8, a symmetric detection
        NAND and a trim repeated with its unit count (comparator document), now in the product.
-     - Run. Trim bench, 16 samples at 0 and 70 C: untrimmed low-noise sigma 1.92 mV (worst 7.66 mV),
-       at most 1.09 mV after trim and at most 7.03 mV in low-power mode; the trim sweep is monotonic
-       with steps of 0.964 to 0.977 mV. Rows offset_ln_trimmed and offset_lp_trimmed in CI.
+     - Run, extracted. Trim bench, 16 samples at 0 and 70 C: untrimmed low-noise offset at most
+       6.41 mV, at most 1.09 mV after trim, and at most 30.47 mV in low-power mode, inside the 37.5 mV
+       redundancy; the trim sweep of the schematic is monotonic with steps of 0.903 to 0.928 mV. Rows
+       offset_ln_trimmed and offset_lp_trimmed in CI.
    * - C5
      - No self-trigger at the slow corner, even at 100 mV.
      - serious

@@ -23,29 +23,31 @@ vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
 
 The datasheet (doc/datasheet.md) gives the ports, the timing, every figure by corner, the offsets before and after trim, power by block and area.
 
-The whole ADC is simulated with every block as transistors: the comparator, the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The comparator is also drawn in Magic and judged extracted on its own (signoff/comparator.toml), but its extracted netlist is not yet in the whole-ADC rows (see the open items). The SNDR comes from the behavioural model with parameters from block runs at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of the commit named below, with the bench named after the comma.
+The whole ADC is simulated with every block as transistors: the comparator from its drawing (Magic's extraction, capacitance only), the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The drawn comparator is also judged on its own (signoff/comparator.toml). The SNDR comes from the behavioural model with parameters from block runs of the same netlists at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3945d2b, with the bench named after the comma.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 10.023 | 10.738 | 7.167 | schematic | CI, convert |
-| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 33.80 | 27.41 | 45.61 | schematic | CI, convert |
-| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 1 | schematic | CI, wake |
-| Power-down current, clock running (uA) | at most 2 at fast | | | 0.648 | schematic | CI, sleep |
-| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.5, 0.935, 0.612 | | | schematic | CI, agree |
-| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 709, 249, 249) | | | schematic | CI, capture |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.405 | 0.401 | 0.423 | schematic | CI, energy |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.520 | 0.768 | 0.537 | extracted | CI, comparator sign-off |
-| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 17.8 | 26.7 | 16.1 | schematic | CI, energy |
-| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.120 | | schematic | CI, noise |
-| Low-noise offset before and after trim, worst of 16 samples, 0 and 70 C (mV) | at most 2 after | 7.66 before, 0.78 after | | | schematic | CI, trim |
-| Low-power offset, worst of 16 samples, 0 and 70 C (mV) | at most 37.5 | 5.86, 7.03 | | | schematic | CI, trim |
-| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 61.03 | 60.85 | 60.97 | model | CI, model |
+| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted comparator | CI, convert |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.04 | 38.29 | 62.00 | extracted comparator | CI, convert |
+| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted comparator | CI, wake |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.701 | extracted comparator | CI, sleep |
+| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.354, 0.5, 0.0 | | | extracted comparator | CI, agree |
+| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 711, 247, 247) | | | extracted comparator | CI, capture |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.515 | 0.792 | 0.537 | extracted comparator | CI, energy |
+| Preamplifier energy, 100 mV over 0.5 mV, comparator alone | at most 0.45 | 0.521 | 0.769 | 0.538 | extracted | CI, comparator sign-off |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 21.7 | 43.7 | 18.8 | extracted comparator | CI, energy |
+| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.115 | | extracted comparator | CI, noise |
+| Low-noise offset before and after trim, worst of 16 samples, 0 and 70 C (mV) | at most 2 after | 6.41 before, 1.09 after | | | extracted comparator | CI, trim |
+| Low-power offset, worst of 16 samples, 0 and 70 C (mV) | inside 37.5 | 30.47, 19.92 | | | extracted comparator | CI, trim |
+| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.98 | 60.95 | 61.10 | model | CI, model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL and gates | CI, logic |
 | Stock flow: violations, setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.613, 0.271 | | | routed logic | CI, flow |
-| Comparator area (um2) | | 3375.5 | | | layout | CI, comparator sign-off |
+| Comparator area (um2) | | 3388.5 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the ENOB at the fast corner, where one code lies 8 LSB off. The drawn comparator is DRC clean in both decks and matches its schematic, but extracted it misses the energy ratio, because its wiring adds about 200 fJ to every decision, so signoff/comparator.toml ends SIGNOFF OPEN too. All four planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's detection gates and the drawn latch gates). Every open row, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 46c26fa, with an empty HOME: it passed in 1,174 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. A second clean-clone run on commit cf788b6, which moved the benches' bisection loops into one helper, printed the same figures in 1,178 s. Later commits change documents only.
+The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the energy ratio, because the comparator's wiring adds about 230 fJ to every decision and at slow the 100 mV input is not decided before low-noise mode begins. The drawn comparator is DRC clean in both decks and matches its schematic, and signoff/comparator.toml ends SIGNOFF OPEN on the same row. Four of the five planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and the drawn latch gates); the comparator's detection fault aims at the energy ratio, which fails without it, so it stays in as a listed miss. The self-trigger level, the simulation cost and the CI time are open too. Every open item, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 3945d2b, with an empty HOME: CI run took 1885 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. Later commits change documents, the datasheet plots and signoff/pending only.
+
+Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -53,7 +55,7 @@ The comparator's noise is an estimate from .noise at the FIA's mid-integration o
 
 You need the tools of this machine: ngspice, xschem, Magic, KLayout, Yosys with read_slang, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
 
-Build the netlists and convert a -1 dBFS sine at the typical corner, printing the 16 codes, ENOB and power (about 12 minutes of one core):
+Build the netlists and convert a -1 dBFS sine at the typical corner, printing the 16 codes, ENOB and power (about 11 minutes on two cores, the two halves of the sine side by side):
 
 ```
 make typical
@@ -65,7 +67,7 @@ Run the measurement, model and logic tests (the command that CI runs):
 make test
 ```
 
-Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,174 s (20 minutes), most of it the 32 trim runs and the three 16-conversion sine transients; a machine with fewer cores will take proportionally longer.
+Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,885 s (31 minutes), most of it the whole-ADC transients (the two halves of the sine at each corner, four agreement segments and the wake runs) and the 32 trim runs; a machine with fewer cores will take proportionally longer.
 
 ## Blocks
 

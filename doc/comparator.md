@@ -72,14 +72,16 @@ The figures below are from the schematic netlist. The energy, noise and trim ben
 | One conversion's 11 decisions, FIA and vdd (pJ) | 8.08 + 7.94 | | | comparator conversion |
 | Power at 1 MS/s, FIA and latch (uW) | 16.0 | | | comparator conversion |
 
-The trim weight rises by 9.9% at 1.62 V. The largest untrimmed low-noise offset of the 16 samples is 7.66 mV, so the trim's error over supply is at most half a step (0.48 mV) plus 9.9% of 7.66 mV (0.76 mV), 1.24 mV against the 2 mV of the specification.
+A trim sweep of the present schematic, with the two-device tail and the inner nodes held until fire (`python3 comparator_trim.py` in benches/blocks), gives 0.916 mV a code at 27 C and 1.8 V, steps of 0.903 to 0.928 mV over all 31 codes, monotonic, a range of +14.67 to -13.74 mV, +1.8% and -1.8% at 0 and 70 C, and +9.3% and -4.5% at 1.62 and 1.98 V. With the single tail the weight rose by 9.9% at 1.62 V. The largest untrimmed low-noise offset of the 16 samples is 6.41 mV with the extracted comparator (CI), so the trim's error over supply is at most half a step (0.46 mV) plus 9.3% of 6.41 mV (0.60 mV), 1.06 mV against the 2 mV of the specification; the extracted comparator's weight over supply was not swept.
 
-Offsets of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 C (`signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`):
+Offsets of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 and 70 C, with the extracted comparator (trim bench in the CI run that the README names; one corner alone: `signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`):
 
 | Offset, worst of 16 samples (mV) | Before trim | After trim |
 | --- | --- | --- |
-| Low-noise mode | 7.66 (sigma 1.92) | 1.09 |
-| Low-power mode | 7.03 | 7.03 |
+| Low-noise mode | 6.41 | 1.09 |
+| Low-power mode, 0 C and 70 C | 30.47, 19.92 | the same (untrimmed) |
+
+The schematic's low-power offset was at most 7.03 mV. The drawn comparator's wiring raises both self-trigger levels and makes them unequal, and the low-power offset is their middle.
 
 ## Testbenches
 
@@ -97,5 +99,5 @@ Offsets of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-
 ## Open items
 
 - The power at 1 MS/s is 16.0 uW at typical against about 5 uW planned. About 8 pJ a conversion is switching in the vdd domain (control, latch, reset gates and the 35 fF output loads), and the FIA takes about 0.36 pJ for a self-fired decision and 0.94 pJ for a low-noise one. Cr1 (520 fF) is sized for the slow corner's self-trigger. Disconnecting the output helpers once the outputs have shared down raised the low-power gain in a trial, which would let Cr1 shrink, but it makes the output level depend on gate delays and was not taken.
-- The trim range reaches -14.53 mV at code 31 against 15 mV, because the step is 0.97 mV. The largest untrimmed offset of the 16 samples is 7.66 mV, well inside it.
-- The self-trigger level is bracketed between 25 and 60 mV by the energy bench at each corner. Its exact value at each corner is not printed by a committed bench.
+- The trim range reaches -13.74 mV at code 31 against 15 mV, because the step is 0.92 mV. The largest untrimmed offset of the 16 samples is 6.41 mV, well inside it.
+- The self-trigger level of the extracted comparator misses 25 to 60 mV at typical and slow (signoff/pending). The model bench prints the self-trigger edges that it measures at each corner (112 mV at typical in CI).

@@ -23,7 +23,7 @@ While clk is high, the sampling switches connect the inputs to the top plates, e
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Output weight | 480 | 256 | 128 | 64 | 32 | 32 | 16 | 8 | 4 | 2 | 1 |
 
-A low-power decision takes 2 to 7 ns and a low-noise one 16 to 26 ns, from typical and fast to slow (energy bench). With the settling delay and the comparator's reset, the slowest conversion fits inside the 700 ns of clk low at the slow corner. done rises at the end of the conversion together with the new dout, so sample dout at the next rising clk or later rather than on done's own edge.
+A low-power decision takes 4 to 12 ns and a low-noise one 19 to 44 ns, from fast and typical to slow (energy bench, extracted comparator). With the settling delay and the comparator's reset, the slowest conversion fits inside the 700 ns of clk low at the slow corner: the model bench's worst conversion there spends 532 ns in the comparator, and the convert bench at slow converts every sample. done rises at the end of the conversion together with the new dout, so sample dout at the next rising clk or later rather than on done's own edge.
 
 The sampling switches charge their boost capacitors during each hold phase, so the first conversion after power-up is not valid: clock the macro once before the first sample. After power-down the bias of the delay generator and the boost charge come back within the first clock, and the first conversion 1 us after pd falls is within the wake row's limit.
 
@@ -31,39 +31,41 @@ No block has a feedback amplifier or a self-biased loop. The comparator is a clo
 
 ## Trim
 
-The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.97 mV over a range of about +15.5 to -14.5 mV (comparator trim sweep). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
+The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.92 mV over a range of about +14.7 to -13.7 mV (comparator trim sweep on the schematic). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
 
 ## Performance
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 46c26fa, except where the last column names another run. "Schematic" means the transistor-level schematics with the logic as hd cell netlists, "extracted" the drawn comparator's extracted netlist (capacitance only), "model" the behavioural model with parameters from schematic block runs at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 3945d2b, except where the last column names another run. "Extracted" means the drawn comparator's extracted netlist (capacitance only) with the other blocks as transistor-level schematics and the logic as hd cell netlists, "model" the behavioural model with parameters from block runs of the same netlists at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
 
 | Figure | Limit | Typical | Slow | Fast | From |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 10.023 | 10.738 | 7.167 (unmet) | schematic |
-| SNDR, 4096-point -1 dBFS sine (dB) | at least 56, 59 stretch | 61.03 | 60.85 | 60.97 | model |
-| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 33.8 | 27.4 | 45.6 | schematic |
-| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 1 | schematic |
-| Power-down current, clock running (uA) | at most 2 at fast | | | 0.648 | schematic |
-| Noiseless model against transistors, 32 samples in 4 segments (LSB rms) | at most 1 | 0.0, 0.5, 0.935, 0.612 | | | schematic and model |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.405 | 0.401 | 0.423 | schematic |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.520 (unmet) | 0.768 (unmet) | 0.537 (unmet) | extracted |
-| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 17.8 | 26.7 | 16.1 | schematic |
-| Low-noise input noise at 70 C, estimate from .noise (mV rms) | at most 0.6 at slow | | 0.120 | | schematic |
+| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted |
+| SNDR, 4096-point -1 dBFS sine (dB) | at least 56, 59 stretch | 60.98 | 60.95 | 61.10 | model |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.0 | 38.3 | 62.0 | extracted |
+| First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.701 | extracted |
+| Noiseless model against transistors, 32 samples in 4 segments (LSB rms) | at most 1 | 0.0, 0.354, 0.5, 0.0 | | | extracted and model |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.515 (unmet) | 0.792 (unmet) | 0.537 (unmet) | extracted |
+| Preamplifier energy, 100 mV over 0.5 mV, comparator sign-off | at most 0.45 | 0.521 (unmet) | 0.769 (unmet) | 0.538 (unmet) | extracted |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 21.7 | 43.7 (unmet) | 18.8 | extracted |
+| Low-noise input noise at 70 C, estimate from .noise (mV rms) | at most 0.6 at slow | | 0.115 | | extracted |
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the FIA is linearised at its mid-integration operating point with .noise and the noise density is integrated over the low-noise integration time.
 
 ## Offset and trim
 
-Sixteen fixed-seed mismatch samples at typical, trimmed at 27 C and 1.8 V, re-measured at 0 and 70 C (CI, trim, schematic):
+Sixteen fixed-seed mismatch samples at typical, trimmed at 27 C and 1.8 V, re-measured at 0 and 70 C (CI, trim, extracted comparator):
 
 | Offset, worst of 16 samples (mV) | 0 C | 70 C | Limit |
 | --- | --- | --- | --- |
-| Low-noise, before trim | 7.66 | 7.66 | |
-| Low-noise, after trim | 0.78 | 0.78 | at most 2 |
-| Low-power, before trim | 5.86 | 7.03 | |
-| Low-power, after trim (untrimmed by design) | 5.86 | 7.03 | inside 37.5 |
+| Low-noise, before trim | 6.41 | 6.41 | |
+| Low-noise, after trim | 1.09 | 1.09 | at most 2 |
+| Low-power, before trim | 30.47 | 19.92 | |
+| Low-power, after trim (untrimmed by design) | 30.47 | 19.92 | inside 37.5 |
 
-The trim weight rises by 9.9% at 1.62 V against 1.8 V (comparator trim sweep, schematic with the earlier single latch tail), so the largest correction of 7.66 mV drifts by 0.76 mV over supply, and with half a step the trimmed offset stays within 1.24 mV.
+The low-power offset is the middle of the two self-trigger levels. The drawn comparator's wiring has raised both levels and made them unequal, so its low-power offset is larger than the schematic's (7.03 mV at most), but it stays inside the redundancy.
+
+The trim weight rises by 9.3% at 1.62 V against 1.8 V (comparator trim sweep on the present schematic), so the largest correction of the 16 samples, 6.41 mV, drifts by 0.60 mV over supply, and with half a step the trimmed offset stays within 1.06 mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
 
 ![Offset against trim code](plots/trim_offset.png)
 
@@ -73,14 +75,14 @@ The trim weight rises by 9.9% at 1.62 V against 1.8 V (comparator trim sweep, sc
 | --- | --- | --- |
 | Comparator, FIA and latch | 16.0 | comparator conversion testbench, schematic with estimated wire loads |
 | Delay generator with its bias | 4.7 | delay generator testbench, schematic |
-| Logic, array drivers, vref and sampling switches | 13.1 | the rest of the convert bench's 33.8 uW |
-| Whole ADC | 33.8 | CI, convert |
+| Logic, array drivers, vref, sampling switches and the comparator's wiring | 26.3 | the rest of the convert bench's 47.0 uW |
+| Whole ADC | 47.0 | CI, convert, extracted comparator |
 
 ## Area
 
 | Block | Area (um2) | From |
 | --- | --- | --- |
-| Comparator with its trim | 3,375.5 (30.9 x 109.2 um) | drawn, lvs check of the comparator sign-off |
+| Comparator with its trim | 3,388.5 (30.9 x 109.7 um) | drawn, lvs check of the comparator sign-off |
 | Both arrays with their drivers | about 20,000 | plan estimate, not drawn |
 | Logic | about 6,000 | plan estimate; the stock flow places and routes it, but its die is not reported here |
 | Sampling switches and delay generator | about 1,500 | plan estimate, not drawn |
@@ -90,7 +92,7 @@ The trim weight rises by 9.9% at 1.62 V against 1.8 V (comparator trim sweep, sc
 
 ## Plots
 
-The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/spec TRIM_SWEEP_LOG doc/plots` from a sign-off run's folder and the output of the comparator trim sweep (benches/blocks/comparator_trim.py). The ones here come from the CI run named above and from a trim sweep on the schematic with the earlier single latch tail.
+The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/spec TRIM_SWEEP_LOG doc/plots` from a sign-off run's folder and the output of the comparator trim sweep (benches/blocks/comparator_trim.py). The ones here come from the CI run named above and from a trim sweep on the present schematic (0.903 to 0.928 mV a code, monotonic).
 
 ![Model output spectrum](plots/model_spectrum.png)
 
@@ -100,4 +102,4 @@ The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/sp
 
 ## Open items
 
-The fast corner's ENOB, the drawn comparator's energy ratio, the extracted comparator in the whole ADC and the self-trigger level at the slow corner are not met. signoff/pending lists them with their best figures and the attempts made, together with the project's other open items.
+The energy ratio and the self-trigger level of the drawn comparator, the low-noise decision time at slow (a stretch row), the simulation cost and the CI time are not met. signoff/pending lists them with their best figures and the attempts made, together with the project's other open items.

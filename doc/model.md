@@ -53,7 +53,7 @@ Run from the repository root, one corner at a time:
 signoff sim signoff/adc.toml model --corner typical -j 1 --out /tmp/model_typ
 ```
 
-A corner takes about two minutes of one core (2 min 11 s at slow), almost all of it in the front-end runs of the trim search, the offset and the firing edges. With the present comparator (schematic), the CI run of commit 46c26fa printed an SNDR of 61.03, 60.85 and 60.97 dB at typical, slow and fast, and at typical firing edges of +31.3 and -31.9 mV, trim code 16 and noise estimates of 0.111 mV (low-noise) and 0.093 mV (low-power). The table below was printed by the same command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
+A corner takes about two minutes of one core (2 min 11 s at slow), almost all of it in the front-end runs of the trim search, the offset and the firing edges. With the comparator's schematic, the CI run of commit 46c26fa printed an SNDR of 61.03, 60.85 and 60.97 dB at typical, slow and fast, and at typical firing edges of +31.3 and -31.9 mV, trim code 16 and noise estimates of 0.111 mV (low-noise) and 0.093 mV (low-power). With the extracted comparator, the CI run of commit 3945d2b printed 60.98, 60.95 and 61.10 dB, and at typical a firing edge of 112 mV, trim code 15 and noise estimates of 0.100 and 0.084 mV; at slow the latch fired by itself on one side only, at 212 mV, and the worst conversion spent 532 ns in the comparator. The table below was printed by the same command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |

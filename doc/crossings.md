@@ -24,3 +24,17 @@ The corners are defined in benches/crossings/crossings.toml for the sign-off ben
 The whole ADC converts every decision of the capture pairs right at each crossing, and the sampling switch keeps its spread far inside the budget.
 
 The comparator misses at slow_passives_low. With slow transistors and low MIM capacitance the low-power gain falls, so the self-trigger no longer fires at 60 mV, and the 100 mV decision runs longer before it fires, which raises the energy ratio to 0.465. The ADC still converts right there, because a decision that does not fire by itself runs on in low-noise mode. The case is listed in the project's open items as crossing_slow_passives_low and has not been mended yet.
+
+## With the extracted comparator
+
+Once the drawn comparator was extracted into the whole ADC, with its latch's inner nodes held until fire and the whole-ADC decks at chgtol 3e-16, the energy and capture benches were run again at each crossing, outside CI, on commit aa4a0ad (`signoff sim benches/crossings/crossings.toml BENCH --corner NAME -j 1`). The sampling switch did not change, so its figures above stand.
+
+| Bench | Figure | fast_low_supply | fast_passives_high | slow_passives_low |
+| --- | --- | --- | --- | --- |
+| energy | preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.5185 | 0.4961 | 0.8406 |
+| energy | decided before ln_en at +60 and -60 mV, not at +25 and -25 mV | no (neither 60 mV input) | yes | no (not even 100 mV) |
+| energy | low-noise decision at 0.5 mV (ns) | 21.0 | 23.6 | 40.8 |
+| capture (whole ADC) | codes of +452 mV, -601 mV, -601 mV | 712, 245, 245 | 709, 249, 249 | 712, 246, 246 |
+| capture (whole ADC) | decisions against their residue | all 33 right | all 33 right | all 33 right |
+
+The whole ADC still converts every decision of the capture pairs right at each crossing. The energy ratio misses at every crossing, as at the sign-off corners, and the self-trigger misses at two of them; both stay in the project's open items (energy ratio, self-trigger level and crossing_slow_passives_low).

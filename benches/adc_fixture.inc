@@ -29,6 +29,12 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
+* solver and error control of every whole-ADC deck
+* The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
+* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
+* trtol (7) is set below that charge (design failure note on the charge tolerance).
+.option klu bypass=1 chgtol=3e-16
+
 * pace the time step while a conversion runs
 * The source loads nothing but its own capacitor. Its 350 MHz tone is on only while clk,
 * done and pd are low, so the error control keeps the step near 0.5 ns at most while the

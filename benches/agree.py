@@ -62,8 +62,6 @@ ADC_DECK = """* westfold-sar agreement segment {segment}
 vinput_p input_p 0 pwl({positive})
 vinput_n input_n 0 pwl({negative})
 vpowerdown pd_source 0 0
-* chgtol times trtol (7) below the 3 to 6 fC that a logic net or latch node moves (design failure note on the charge tolerance)
-.option klu bypass=1 chgtol=3e-16
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,11 +8,6 @@ vinput_p input_p 0 pwl(0 {vcm+0.226} 1.05u {vcm+0.226} 1.06u {vcm-0.3005})
 vinput_n input_n 0 pwl(0 {vcm-0.226} 1.05u {vcm-0.226} 1.06u {vcm+0.3005})
 vpowerdown pd_source 0 0
 
-* The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
-* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
-* trtol (7) is set below that charge (design failure note on the charge tolerance).
-.option klu bypass=1 chgtol=3e-16
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,6 +17,7 @@ PERIOD = 1e-6
 FIRST_FALL = 0.3e-6
 CONVERSIONS = 16
 PARTS = 2
+PER_PART = CONVERSIONS // PARTS
 CYCLES = 5
 TONE = 312.5e3
 PHASE_DEG = 17.2
@@ -35,11 +36,6 @@ vinput_p input_p 0 sin({{vcm}} {{amplitude}} {{tone}} 0 0 {phase:.4f})
 vinput_n input_n 0 sin({{vcm}} {{-amplitude}} {{tone}} 0 0 {phase:.4f})
 vpowerdown pd_source 0 0
 
-* The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
-* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
-* trtol (7) is set below that charge (design failure note on the charge tolerance).
-.option klu bypass=1 chgtol=3e-16
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,13 +48,9 @@ wrdata {data} {saved}
 """
 
 
-def per_part():
-    return CONVERSIONS // PARTS
-
-
 def deck(part, header, cells):
     """The deck of one part: its sine shifted by the samples that the parts before it convert."""
-    count = per_part()
+    count = PER_PART
     phase = (PHASE_DEG + 360.0 * TONE * part * count * PERIOD) % 360.0
     saved = " ".join(BITS + CURRENTS)
     return DECK.format(first=part * count + 1, last=(part + 1) * count, header=header, cells=cells,
@@ -68,7 +60,7 @@ def deck(part, header, cells):
 
 def read_part(folder, part, vdd, vref):
     """The codes of one part, read while the next sample tracks, and its mean power over its conversions."""
-    count = per_part()
+    count = PER_PART
     time, columns = measure.read_wrdata(Path(folder) / f"convert_{part}.txt", BITS + CURRENTS)
     bits, supply, reference = columns[:10], columns[10], columns[11]
     instants = [FIRST_FALL + (index + 0.8) * PERIOD for index in range(count)]

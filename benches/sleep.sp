@@ -7,11 +7,6 @@ vinput_p input_p 0 {vcm+0.1}
 vinput_n input_n 0 {vcm-0.1}
 vpowerdown pd_source 0 {vdd}
 
-* The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
-* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
-* trtol (7) is set below that charge (design failure note on the charge tolerance).
-.option klu bypass=1 chgtol=3e-16
-
 .control
 save i(vsupply) i(vreference)
 tran 0.5n 4u 0 5n

@@ -10,11 +10,6 @@ vinput_n input_n 0 {vcm-difference/2}
 * power-down until 2.3 us, then the first sample at 3.3 us and three more
 vpowerdown pd_source 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
 
-* The logic's nets and the latch nodes move 3 to 6 fC in a full swing, below the default charge
-* tolerance of the error control, which let latches switch inside one accepted step; chgtol times
-* trtol (7) is set below that charge (design failure note on the charge tolerance).
-.option klu bypass=1 chgtol=3e-16
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -45,7 +45,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 | Comparator area (um2) | | 3388.5 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the energy ratio, because the comparator's wiring adds about 230 fJ to every decision and at slow the 100 mV input is not decided before low-noise mode begins. The drawn comparator is DRC clean in both decks and matches its schematic, and signoff/comparator.toml ends SIGNOFF OPEN on the same row. Four of the five planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and the drawn latch gates); the comparator's detection fault aims at the energy ratio, which fails without it, so it stays in as a listed miss. The self-trigger level, the simulation cost and the CI time are open too. Every open item, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 3945d2b, with an empty HOME: CI run took 1885 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. Later commits change documents, the datasheet plots and signoff/pending only.
+The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the energy ratio, because the comparator's wiring adds about 230 fJ to every decision and at slow the 100 mV input is not decided before low-noise mode begins. The drawn comparator is DRC clean in both decks and matches its schematic, and signoff/comparator.toml ends SIGNOFF OPEN on the same row. Four of the five planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and the drawn latch gates); the comparator's detection fault aims at the energy ratio, which fails without it, so it stays in as a listed miss. The self-trigger level, the simulation cost and the CI time are open too. Every open item, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 3945d2b, with an empty HOME: CI run took 1885 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. A second clean-clone run on commit 423640b, which sets the whole-ADC solver options once in the fixture, printed the same figures in 2,163 s, with every tool slower on the machine that time. Later commits change documents and signoff/pending only.
 
 Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
 

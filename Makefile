@@ -6,7 +6,7 @@ LEAVES := tgate cdac comparator delay_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/adc.toml
 
-.PHONY: all netlists logic layout picture deps typical test signoff crossings clean
+.PHONY: all netlists logic layout picture deps typical spectrum test signoff crossings clean
 all: netlists logic layout
 
 netlists: $(NETLISTS) build/xschem/delay_gen_subckt.spice
@@ -22,6 +22,16 @@ deps:
 # Convert a sine at the typical corner and print the codes and figures
 typical: all deps
 	signoff sim $(CONFIG) convert --corner typical
+
+# Convert 64 samples of a sine at the typical corner, outside CI, and print and plot their spectrum
+# SPECTRUM_OPTIONS shortens the record for a trial (for example --conversions 16 --parts 4 --cycles 5),
+# and SPECTRUM_OUT moves the run folder, which holds spectrum.png.
+SPECTRUM_OPTIONS ?=
+SPECTRUM_OUT ?= build/signoff/adc.sim.spectrum
+
+spectrum: all deps
+	SPECTRUM_OPTIONS='$(SPECTRUM_OPTIONS)' signoff sim $(CONFIG) spectrum --corner typical --out $(SPECTRUM_OUT)
+	cat $(SPECTRUM_OUT)/spec/spectrum/typical/command.log
 
 # Run the measurement, model and logic tests
 test: all deps

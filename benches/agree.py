@@ -39,7 +39,8 @@ xtgate_p vin top_p track track_b vdd vss tgate
 xtgate_n vin top_n track track_b vdd vss tgate
 xdac_p top_p vref vss move low low low low low low low low high high high high high high high high high low cdac
 xdac_n top_n vref vss low low low low low low low low low high high high high high high high high high low cdac
-xcomparator top_p top_n low low low low high low low low low outp outn valid vdd vdd vss comparator
+xcomparator top_p top_n low low low low high low low low low outp outn valid vmid vdd vdd vss comparator
+xdelay low low ln_en trig vmid vdd vss delay_gen
 coutp outp 0 20f
 coutn outn 0 20f
 cvalid valid 0 40f

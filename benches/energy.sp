@@ -36,8 +36,8 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xcomparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd vss comparator
-xdelay start pd ln_en trig vdd vss delay_gen
+xcomparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd vss comparator
+xdelay start pd ln_en trig vmid vdd vss delay_gen
 
 * logic loads
 coutp outp 0 35f
@@ -49,11 +49,11 @@ cvalid valid 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
+save v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) v(xcomparator.fire) i(vfia)
 * The latch regenerates in about 0.1 ns, so the step is capped there; a 0.2 ns cap decides a
 * 0.5 mV input the wrong way at typical.
 tran 0.1n 380n
-wrdata energy.txt v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) i(vfia)
+wrdata energy.txt v(start) v(valid) v(outp) v(outn) v(ln_en) v(trig) v(xcomparator.fire) i(vfia)
 .endc
 
 .end

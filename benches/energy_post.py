@@ -15,6 +15,7 @@ DECISIONS = [
     (240e-9, 310e-9, 0.06, "60mv"),
     (310e-9, 380e-9, -0.06, "minus60mv"),
 ]
+TRIGGER_MARGIN = 1e-9
 
 
 def first_rise(time, signal, level, begin, end):
@@ -28,29 +29,38 @@ def first_rise(time, signal, level, begin, end):
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(start)", "v(valid)", "v(outp)", "v(outn)", "v(ln_en)", "v(trig)", "i(vfia)"]
-    time, (start, valid, outp, outn, ln_en, trig, fia) = measure.read_wrdata(os.path.join(folder, "energy.txt"), names)
+    names = ["v(start)", "v(valid)", "v(outp)", "v(outn)", "v(ln_en)", "v(trig)", "v(xcomparator.fire)", "i(vfia)"]
+    time, (start, valid, outp, outn, ln_en, trig, fire, fia) = measure.read_wrdata(os.path.join(folder, "energy.txt"), names)
     half = vdd / 2
 
-    energies, fired = {}, {}
+    energies, fired, margins = {}, {}, {}
     for begin, end, volts, name in DECISIONS:
         rise = measure.crossing(time, start, half, begin)
         decided = measure.crossing(time, valid, half, rise)
         mode_switch = first_rise(time, ln_en, half, rise, end)
+        # The latch fires on detection and opens the reservoirs at once, so a decision stays in low-power
+        # mode when fire comes before ln_en, whenever valid follows.
+        latched = first_rise(time, fire, half, rise, end)
+        if latched == float("inf"):
+            raise measure.MeasureError(f"the latch never fired in the {name} window")
         # Read the sign as valid rises, because start drops and the comparator resets soon after
         at = time.searchsorted(decided)
         correct = (outp[at] > outn[at]) == (volts > 0)
         energies[name] = measure.energy(time, fia, vdd, begin, end)
+        fired[name] = latched < mode_switch
+        margins[name] = mode_switch - latched
         print(f"decision_ns_{name} = {(decided - rise) * 1e9:.3f}")
-        fired[name] = decided < mode_switch
+        print(f"fire_ns_{name} = {(latched - rise) * 1e9:.3f}")
         print(f"self_fired_{name} = {int(fired[name])}")
         print(f"correct_{name} = {int(correct)}")
         print(f"energy_fj_{name} = {energies[name] * 1e15:.2f}")
 
-    # The self-trigger level lies between 25 and 60 mV when neither 25 mV input fires and both 60 mV inputs do
+    # The self-trigger window holds when both 60 mV inputs fire at least 1 ns before ln_en and neither
+    # 25 mV input fires before it
+    margin = min(margins["60mv"], margins["minus60mv"])
     quiet = not (fired["25mv"] or fired["minus25mv"])
-    firing = fired["60mv"] and fired["minus60mv"]
-    print(f"trigger_in_window = {int(quiet and firing)}")
+    print(f"trigger_margin_ns = {min(margin * 1e9, 99.0):.3f}")
+    print(f"trigger_in_window = {int(quiet and margin >= TRIGGER_MARGIN)}")
     print(f"ratio = {measure.energy_ratio(energies['100mv'], energies['0p5mv']):.4f}")
     rise = measure.crossing(time, start, half, DECISIONS[1][0])
     print(f"decision_ns = {(measure.crossing(time, valid, half, rise) - rise) * 1e9:.3f}")

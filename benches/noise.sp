@@ -22,7 +22,7 @@ carray_n inn 0 2.3p
 vrequest request 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 xbuffer request vss vss vdd vdd start sky130_fd_sc_hd__buf_2
 vpowerdown pd 0 0
-xdelay start pd delay_ln delay_trig vdd vss delay_gen
+xdelay start pd delay_ln delay_trig vmid vdd vss delay_gen
 cdelay_ln delay_ln 0 30f
 cdelay_trig delay_trig 0 20f
 vln ln_en 0 dc {vdd} pwl(0 0 {10n+t1} 0 {11n+t1} {vdd})
@@ -36,7 +36,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xcomparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd vdd vss comparator
+xcomparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd vdd vss comparator
 coutp outp 0 20f
 coutn outn 0 20f
 cvalid valid 0 60f

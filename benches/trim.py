@@ -20,7 +20,7 @@ TRIM_TEMP = 27
 SEARCH_SPAN = 0.04
 BISECTIONS = 8
 TRIGGER_SPAN = 0.3
-TRIGGER_BISECTIONS = 7
+TRIGGER_BISECTIONS = 9
 
 FRONT_END = """* trim front end: shorted inputs, both arrays at their reset levels
 .include "{header}"
@@ -57,8 +57,8 @@ vtrim3 trim3 0 {{trim_bit3 * vdd}}
 vtrim2 trim2 0 {{trim_bit2 * vdd}}
 vtrim1 trim1 0 {{trim_bit1 * vdd}}
 vtrim0 trim0 0 {{trim_bit0 * vdd}}
-xcomparator cmp_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd vdd vss comparator
-xdelay start pd ln_en trig vdd vss delay_gen
+xcomparator cmp_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd vdd vss comparator
+xdelay start pd ln_en trig vmid vdd vss delay_gen
 coutp outp 0 35f
 coutn outn 0 35f
 cvalid valid 0 10f
@@ -98,10 +98,11 @@ class FrontEnd:
         self.set(**{f"trim_bit{bit}": (code >> bit) & 1 for bit in range(5)})
 
     def decide(self, requests):
-        """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, self-fired before ln_en)."""
+        """Run that many decisions (the run stops as the next request would begin) and return, for each, (outp high, fired before ln_en)."""
         stop = SAMPLE_END + 10e-9 + requests * self.period
-        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt v(outp) v(outn) v(valid) v(ln_en)")
-        time, (outp, outn, valid, ln_en) = measure.read_wrdata(self.folder / "decisions.txt", ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)"])
+        names = ["v(outp)", "v(outn)", "v(valid)", "v(ln_en)", "v(xcomparator.fire)"]
+        self.session.command(f"tran 0.5n {stop:.4e}\nwrdata decisions.txt {' '.join(names)}")
+        time, (outp, outn, valid, ln_en, fire) = measure.read_wrdata(self.folder / "decisions.txt", names)
         half, found, self.delays = self.vdd / 2, [], []
         for index in range(requests):
             begin = SAMPLE_END + 10e-9 + index * self.period
@@ -112,9 +113,12 @@ class FrontEnd:
                 switched = measure.crossing(time, ln_en, half, begin)
             except measure.MeasureError:
                 switched = np.inf
+            # The latch opens the reservoirs as it fires, so a decision whose fire precedes ln_en stays in
+            # low-power mode, whenever valid follows
+            latched = measure.crossing(time, fire, half, begin)
             # Read the sign as valid rises
             higher = np.interp(decided, time, outp) > np.interp(decided, time, outn)
-            found.append((bool(higher), decided < min(switched, begin + self.period)))
+            found.append((bool(higher), latched < min(switched, begin + self.period)))
             self.delays.append(decided - begin)
         return found
 

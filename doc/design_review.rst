@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work against the requirements alone. Each row gives the failing
 case that was shown, its severity, the fix taken into the plan (or the reason for none), and the test or
 run that covers it. "Run" means the bench named has been run at the corner given, on the schematic
-unless the row says extracted; "not run" means the check exists only as a bench or a row so far. Since the
-comparator was drawn, every whole-ADC and comparator row simulates its extracted netlist.
+unless the row says extracted; "not run" means the check exists only as a bench or a row so far. Rows
+C1 to C8 come from the review of the first whole-ADC cut, and rows D1 to D6 from the review of the drawn
+comparator. Since the comparator was drawn, every whole-ADC and comparator row simulates its extracted
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +24,19 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - serious
      - Untrimmed sigma 3 mV, step 1.0 mV or less, range at least +/-15 mV, search dithered with the
        comparator's own noise, code nearest one half of ones.
-     - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench). Comparator trim sweep at typical and
-       1.8 V: 0.997 mV a code at 27 C, +2.0% at 0 C and -1.7% at 70 C, within 10%.
+     - Rows offset_ln_trimmed and offset_lp_trimmed (trim bench, extracted, CI): at most 1.09 mV after
+       trim over 16 samples at 0 and 70 C. Comparator trim sweep of the present schematic at typical and
+       1.8 V: 0.891 mV a code at 27 C, +2.3% at 0 C and -2.3% at 70 C, within 10%.
    * - R2
      - A low-power offset above the trigger level makes zero-residue decisions fire wrongly in
        decisions without redundancy, and the shorted-input trim search runs to a rail.
      - serious
      - Self-trigger only in decisions 1 to 5 (lp_en), trim search with the self-trigger off, trigger
        level 25 to 60 mV at every corner, trim script fails when no code crosses one half.
-     - Row offset_lp_trimmed; the energy bench fires at +60 and -60 mV and not at +25 and -25 mV at
-       typical, slow and fast (trigger_in_window = 1); unit test of the trim choice without a crossing.
+     - Row offset_lp_trimmed; unit test of the trim choice without a crossing. Row self_trigger_window
+       of the comparator sign-off (energy bench, extracted): the latch fires at +60 and -60 mV at least
+       1 ns before ln_en and not at +25 or -25 mV at typical, slow and fast. Model bench at typical:
+       self-trigger level 45.7 mV.
        With lp_en low the detection devices discharge only their own sense nodes, so nothing fires before
        trig. Row sndr (model bench) sweeps the low-power offset from -37.5 to +37.5 mV at every corner
        with the measured trigger levels and judges the worst SNDR.
@@ -40,8 +45,8 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - serious
      - Trim units held at vss in reset and joined to an FIA output at ln_en, so each code injects a
        defined differential charge.
-     - Comparator trim sweep at typical: offset against code is monotonic, 0.997 mV a code, steps of
-       0.916 to 1.074 mV, +15.99 to -14.91 mV over codes 0 to 31.
+     - Comparator trim sweep of the present schematic at typical: offset against code is monotonic,
+       0.891 mV a code, steps of 0.867 to 0.916 mV, +14.26 to -13.35 mV over codes 0 to 31.
    * - R4
      - At the slow corner a short start pulse of a low-power decision reaches trig early in the next
        decision when both edges are starved.
@@ -55,8 +60,8 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
        on-resistance over the swing costs ENOB.
      - serious
      - nfet_01v8_lvt in the tgate, on-resistance spread at most 0.6 kOhm at the slow corner.
-     - Row function at the slow corner; tgate sweep at slow gives a spread of 2.9 kOhm, not met (see the
-       tgate note).
+     - Row function at the slow corner; tgate testbench at slow: a spread of 0.028 kOhm with the
+       bootstrapped switch (row C6).
    * - R6
      - The kit's edge term makes a 1.5 um unit 5.45 fF, so loads were 51% above plan and Cp over 12% of
        Ct clips the sine.
@@ -97,9 +102,9 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - serious
      - The redrawn comparator, now in the product, integrates most of its charge in moderate
        inversion, so its trim weight moves less with the supply.
-     - Run. Comparator trim sweep of the present schematic at typical and 27 C: 0.916 mV a code at
-       1.8 V, +9.3% at 1.62 V and -4.5% at 1.98 V. The largest untrimmed offset of the 16 samples
-       (trim bench, extracted comparator) is 6.41 mV, so half a step plus 9.3% of it is 1.06 mV
+     - Run. Comparator trim sweep of the present schematic at typical and 27 C: 0.891 mV a code at
+       1.8 V, +8.1% at 1.62 V and -7.2% at 1.98 V. The largest untrimmed offset of the 16 samples
+       (trim bench, extracted comparator) is 8.28 mV, so half a step plus 8.1% of it is 1.12 mV
        against 2 mV. The extracted comparator's weight over supply was not swept.
    * - C1
      - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
@@ -137,19 +142,18 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - Redrawn comparator with an input pair of pfet 16/0.18 and lvt nfet 8/0.8, a symmetric detection
        NAND and a trim repeated with its unit count (comparator document), now in the product.
      - Run, extracted. Trim bench, 16 samples at 0 and 70 C: untrimmed low-noise offset at most
-       6.41 mV, at most 1.09 mV after trim, and at most 30.47 mV in low-power mode, inside the 37.5 mV
-       redundancy; the trim sweep of the schematic is monotonic with steps of 0.903 to 0.928 mV. Rows
-       offset_ln_trimmed and offset_lp_trimmed in CI.
+       8.28 mV, at most 0.78 mV after trim, and at most 7.62 mV in low-power mode, inside the 37.5 mV
+       redundancy; the trim sweep of the schematic is monotonic with steps of 0.867 to 0.916 mV. Rows
+       offset_ln_trimmed and offset_lp_trimmed.
    * - C5
      - No self-trigger at the slow corner, even at 100 mV.
      - serious
      - Redrawn comparator: detection devices on their own sense nodes, an output reset that keeps the
        FIA's output level within its swing at every corner, Cr1 sized for the slow corner.
-     - Run. Energy bench on the schematic at typical, slow and fast: fires by itself at 60 mV and not at
-       25 mV of either sign. Extracted, it decides 60 mV before ln_en only at fast, and at slow not even
-       100 mV (comparator layout document, pending as the self-trigger level). At the crossing of slow
-       transistors with low passives the schematic does not fire at 60 mV (crossing corners document,
-       pending).
+     - Run, extracted. Row self_trigger_window of the comparator sign-off: 60 mV of either sign fires at
+       least 1 ns before ln_en and 25 mV does not, at typical, slow and fast, and at the crossings of
+       slow transistors with low passives and of fast transistors at 1.62 V. At fast with high
+       passives 60 mV fires after ln_en (crossing corners document, pending).
    * - C6
      - Tgate on-resistance spread 2.9 kOhm at the slow corner.
      - moderate
@@ -168,7 +172,64 @@ comparator was drawn, every whole-ADC and comparator row simulates its extracted
      - latch_tail, tail_stack, head and tail had no reset, so the state before a decision followed the
        previous one.
      - moderate
-     - Redrawn comparator, now in the product: every inner node is reset while start is low, and the
-       latch's inner nodes and tail stay precharged until the latch fires.
-     - Run. Offset-after-decision bench at typical with 3 ns of reset: +0.0012 mV after +300 mV and
-       +0.0012 mV after -300 mV.
+     - Every inner node is reset while start is low (the FIA's nodes joined to each other and to vmid),
+       and the latch's inner nodes and tail stay precharged until the latch fires.
+     - Run, schematic. Offset-after-decision bench at typical with 3 ns of reset: -0.17 mV after
+       +300 mV and +0.15 mV after -300 mV, 0.14 LSB apart. The joining gates settle the FIA's nodes
+       less completely in 3 ns than the former rail resets did (+0.0012 mV after either).
+   * - D1
+     - Extracted, typical: 612 fJ at 100 mV against 1,188 fJ at 0.5 mV (0.515), 556 fJ of it in the reset
+       after the decision. The outputs were reset to vdd_fia and shared onto helpers reset to vss, and
+       the tail was precharged to vdd_fia and collapsed onto Cr1, whatever the input.
+     - serious
+     - fa, fb, head and tail are joined to each other and to vmid (a 0.9 V tap of the delay generator)
+       in reset, with no reset device to a rail; the output helpers are gone; an energy ledger
+       testbench splits the supply charge by node group (design failure note on the FIA's reset charge).
+     - Run. Energy ledger testbench, before and after, schematic and extracted, typical and slow
+       (comparator document): the outputs, head and tail now take under 2 fJ a decision. Row
+       energy_ratio, extracted: 0.228, 0.226 and 0.235 at typical, slow and fast in the comparator
+       sign-off; at most 0.260 at the three crossings.
+   * - D2
+     - Cr1 held 74% of the reservoir and the low-noise load equalled the low-power load, so a low-noise
+       decision cost only about twice a low-power one.
+     - serious
+     - Cr1 14 um against Cr2 16 um, low-noise load helpers of 7.5 um (about four times the low-power
+       load). Cr1 is larger than the suggested quarter of Cr2, because the drawn outputs' wiring halves
+       the low-power gain and 60 mV must still fire at slow; the energy ratio is met with margin.
+     - Energy ledger testbench (run); row energy_ratio (above). The 0.5 mV decision costs 1,040 fJ at
+       typical, extracted, under the former 1,188 fJ.
+   * - D3
+     - A 60 mV input was detected 0.6 ns before ln_en at typical, but the reservoirs opened only once
+       the latch output had come through, about 2.2 ns later, so the decision paid for low-noise mode.
+     - serious
+     - run is start and not fire: the reservoirs open and low-noise mode is blocked as the latch fires,
+       and the latch resolves on the held outputs. The FIA's resets wait for every switch to open
+       (design failure note on an aborted decision's reset).
+     - Energy bench, which now judges self-firing by the latch's fire node (row self_trigger_window).
+   * - D4
+     - ln_en moved by x1.38 from typical to slow while the FIA's 100 mV decision moved by x2.17, so at
+       slow every self-fired decision came after ln_en.
+     - serious
+     - T1 is starved from a replica of the FIA's stack (a pfet diode over an lvt nfet diode) and a
+       stage without the poly resistor: 6.45, 13.61 and 4.70 ns at typical, slow and fast (x2.11 to
+       slow); the low-noise window keeps the resistor bias (delay generator document).
+     - Delay generator testbench at the three corners and the three crossings (run). Energy bench,
+       extracted: 60 mV fires 2.3, 4.0 and 1.3 ns before ln_en at typical, slow and fast. At fast with
+       high passives it fires after ln_en (crossing corners document, pending).
+   * - D5
+     - The trim bench's 16 samples self-fired at +74 to +210 mV and -86 to -149 mV at typical and 0 C,
+       against 25 to 60 mV; fa carried 2.1 fF more wiring than fb.
+     - serious
+     - Detection devices of 1.5 um, a detection NAND with 2 um pull-ups over 0.35 um pull-downs, Cr1
+       sized on the extracted netlist, fa and fb wired alike (0.01 fF apart), and both outputs joined
+       alike (one gate to the other output and one to head each).
+     - Run, extracted. Trim bench, 16 samples at typical, 0 and 70 C: self-trigger levels from 34.9 to
+       53.6 mV in magnitude, low-power offset at most 7.6 mV. Model bench at typical without mismatch:
+       edges 1.8 mV apart. Row self_trigger_window met at typical, slow and fast.
+   * - D6
+     - The 16-conversion ENOB (10.45 bits at fast) read above an ideal 10-bit quantiser's 9.83 bits at
+       -1 dBFS, because 16 samples are too few for a dynamic figure.
+     - moderate
+     - The README and the datasheet call the 16-conversion ENOB a functional check. `make spectrum`
+       converts 64 samples at typical on transistors with the extracted comparator, outside CI.
+     - SPECTRUM_STATUS

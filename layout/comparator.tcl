@@ -20,8 +20,8 @@ proc via2 {x y} { centred m2 $x $y 0.37 0.28; centred m3 $x $y 0.33 0.33; centre
 proc via3 {x y} { centred m3 $x $y 0.32 0.38; centred m4 $x $y 0.33 0.33; centred via3 $x $y 0.32 0.32 }
 
 # Swap a-side and b-side nets
-set swap {fa fb inp inn sense_a sense_b pair_a pair_b latch_a latch_b fa_helper fb_helper fa_load fb_load
-    fa_load_helper fb_load_helper outp_first outn_first outp_mid outn_mid outp outn detected_s1 detected_s2}
+set swap {fa fb inp inn sense_a sense_b pair_a pair_b latch_a latch_b fa_load fb_load fa_load_helper fb_load_helper
+    outp_first outn_first outp_mid outn_mid outp outn detected_s1 detected_s2}
 proc swapped {net extra} {
     foreach {a b} [concat $::swap $extra] {
         if {$net eq $a} { return $b }
@@ -142,6 +142,17 @@ proc pair {model w l x rowname contacts gates {extra {}}} {
     mos $model $w $l $x $rowname $mirrored $mirrored_gates
 }
 
+# Hang a stub without a device on a track, optionally rising into the row like a contact
+proc spare_stub {rowname net x {reach 0}} {
+    lassign $::rows($rowname) baseline gate_chan sd_chan
+    lassign $::rows($rowname,span) low high
+    stub $sd_chan $net $x $baseline
+    if {$reach > 0} {
+        set end [expr {$high - $baseline > $baseline - $low ? $baseline + $reach : $baseline - $reach}]
+        paint_rect m1 [expr {$x - 0.13}] $baseline [expr {$x + 0.13}] $end
+    }
+}
+
 # Place a tap
 proc tap {x rowname net} {
     global rows
@@ -226,34 +237,36 @@ proc pin {net layer x y {away -0.6}} {
 }
 
 # Build the stack
+# fa and fb lie mirrored about vdd_fia in channel m, and fa_load and fb_load about each other in
+# channel ct, so that each net of a pair has the same neighbours.
 puts "drawing the transistor rows"
 set bottom [build_stack 0.0 {
-    {channel t {cr1_on_b low_noise_b start_b start vdd_fia inn inp}}
+    {channel t {run_b low_noise_b reset_b vdd_fia inn inp}}
     {row fia_p p up 4.0}
-    {channel m {vdd_fia head {cr1_top cr2_top} fa fb {fa_load fb_load} {fa_helper fb_helper}
-        {fa_load_helper fb_load_helper} {cr1_bottom cr2_bottom} tail vss}}
+    {channel m {{fa_load_helper fb_load_helper} head {cr1_top cr2_top} fa vdd_fia fb {cr1_bottom cr2_bottom}
+        tail vss {fa_load vmid fb_load}}}
     {row fia_n n down 2.0}
-    {channel b {start start_b low_noise cr1_on tail inp inn vss latch_b fa fb latch_a fire}}
+    {channel b {reset low_noise cr1_on tail inp inn vss latch_b fa fb latch_a fire}}
     {row latch_n n up 4.0}
-    {channel l {vss fa fb sense_a sense_b latch_tail pair_a pair_b latch_a latch_b
-        {outp_first outn_first} {outp_mid outn_mid} {outp outn} detected vdd}}
+    {channel l {vss fa fb pair_b sense_a sense_b pair_a latch_tail {outp_first outn_first} latch_a latch_b
+        {outp outn} {outp_mid outn_mid} detected vdd}}
     {row latch_p p down 2.0}
-    {channel g {fire start latch_b latch_a sense_a sense_b {outp_first outn_first} {outp_mid outn_mid}}}
+    {channel g {fire start latch_b sense_a sense_b latch_a {outp_first outn_first} {outp_mid outn_mid}}}
     {row logic1_n n up 1.0}
-    {channel n {vss {detected_s1 detected_s2 outp_first outn_first} {detected outp_mid outn_mid} {outp outn run_s}
-        {start_b undecided_s fire_s} {cr1_on go_p} {cr1_on_b run_d valid low_noise_b} {run_b decided undecided go_b}
-        {run valid_b low_noise} fire vdd}}
+    {channel n {vss {detected_s1 detected_s2 outp_first outn_first reset} {detected outp_mid outn_mid reset_b}
+        {outp outn run_s rest_s2} {undecided_s fire_s resting} {cr1_on go_p} {valid low_noise_b rest_s1}
+        {run_b decided undecided go_b start_b} {run valid_b low_noise} fire vdd}}
     {row logic2_p p down 2.0}
-    {channel g2 {{start run_d valid_b trig} {cr1_on_b run lp_en} {outp_first outn_first} {run_b detected}
-        {decided low_noise_b} {undecided go_b ln_en} start_b}}
+    {channel g2 {{start fire valid_b trig} {run lp_en reset_b} {outp_first outn_first low_noise cr1_on}
+        {run_b detected} {decided low_noise_b resting} {undecided go_b ln_en} start_b}}
     {row logic2_n n up 1.0}
-    {channel n2 {vss {start_b low_noise_s} {cr1_on go_n} {cr1_on_b run_d valid low_noise_b} {run_b decided undecided go_b}
-        {run valid_b low_noise} fire {trim0_b trim1_b trim2_b trim3_b trim4_b} vdd}}
+    {channel n2 {vss {low_noise_s reset} {cr1_on go_n} {valid low_noise_b reset_b} {run_b decided undecided go_b resting}
+        {run valid_b low_noise start_b} fire {trim0_b trim1_b trim2_b trim3_b trim4_b} vdd}}
     {row trim_p p down 0.84}
-    {channel gt {vdd {trim0 trim1 trim2 trim3 trim4} {trim0_b trim1_b trim2_b trim3_b trim4_b} start_b vss}}
+    {channel gt {vdd {trim0 trim1 trim2 trim3 trim4} {trim0_b trim1_b trim2_b trim3_b trim4_b} reset vss}}
     {row trim_n n up 3.36}
     {channel ct {{trim0_b trim1_b trim2_b trim3_b trim4_b} vss {trim_unit4 trim_unit2 trim_unit0} {trim_unit3 trim_unit1 trim_fixed}
-        {trim_mid4 trim_mid2 trim_mid0} {trim_mid3 trim_mid1 trim_fixed_mid} fa_load fb_load}}
+        {trim_mid4 trim_mid2 trim_fixed_mid} fa_load fb_load {trim_mid3 trim_mid1 trim_mid0}}}
 }]
 
 # Draw the FIA p-channel row
@@ -268,39 +281,51 @@ mos pfet_01v8 4 0.18 1.575 fia_p {head fb} {inn}
 mos pfet_01v8 4 0.18 2.625 fia_p {fb head} {inn}
 mos pfet_01v8 4 0.18 3.675 fia_p {head fa} {inp}
 mos pfet_01v8 4 0.18 4.725 fia_p {vdd_fia vdd_fia} {vdd_fia}
-pair pfet_01v8 1 0.15 6.0 fia_p {head vdd_fia} {start} {head tail}
-pair pfet_01v8 2 0.15 7.0 fia_p {cr1_top vdd_fia} {start} {cr1_top cr2_top}
-pair pfet_01v8 4 0.15 8.0 fia_p {head cr1_top} {cr1_on_b} {cr1_top cr2_top cr1_on_b low_noise_b}
-pair pfet_01v8 1 0.15 9.0 fia_p {vdd_fia fa} {start}
-pair pfet_01v8 1 0.15 10.0 fia_p {fa_helper fa} {start_b}
-pair pfet_01v8 1 0.15 11.0 fia_p {fa_load fa} {low_noise_b}
-pair pfet_01v8 1 0.15 12.0 fia_p {fa_load_helper fa_load} {low_noise_b}
-pair pfet_01v8 1 0.15 13.0 fia_p {vdd_fia fa_load_helper} {start}
-tap -14.0 fia_p vdd_fia
-tap 14.0 fia_p vdd_fia
-well fia_p -14.6 14.6
+pair pfet_01v8 2 0.15 7.0 fia_p {cr1_top vdd_fia} {reset_b} {cr1_top cr2_top}
+pair pfet_01v8 4 0.15 8.0 fia_p {head cr1_top} {run_b} {cr1_top cr2_top run_b low_noise_b}
+pair pfet_01v8 0.42 0.15 10.0 fia_p {fa head} {reset_b}
+mos pfet_01v8 0.42 0.15 -9.0 fia_p {fb fa} {reset_b}
+mos pfet_01v8 0.42 0.15 9.0 fia_p {vmid head} {reset_b}
+mos pfet_01v8 0.42 0.15 -11.0 fia_p {head tail} {reset_b}
+pair pfet_01v8 1 0.15 12.0 fia_p {fa_load fa} {low_noise_b}
+pair pfet_01v8 1 0.15 13.0 fia_p {fa_load_helper fa_load} {low_noise_b}
+pair pfet_01v8 1 0.15 14.0 fia_p {fa_load_helper vdd_fia} {reset_b}
+tap -15.0 fia_p vdd_fia
+tap 15.0 fia_p vdd_fia
+well fia_p -15.45 15.45
 
 # Draw the FIA n-channel row
 # The input pair is one ten-finger device, A A B B B B A A between two dummies on tail.
 mos nfet_01v8_lvt 2 0.8 0.0 fia_n {tail tail fa tail fb tail fb tail fa tail tail} {tail inp inp inn inn inn inn inp inp tail}
 pair nfet_01v8 2 0.15 7.0 fia_n {tail cr1_bottom} {cr1_on} {cr1_bottom cr2_bottom cr1_on low_noise}
-pair nfet_01v8 2 0.15 8.0 fia_n {cr1_bottom vss} {start_b} {cr1_bottom cr2_bottom}
-pair nfet_01v8 1 0.15 9.0 fia_n {vss fa_helper} {start_b}
-pair nfet_01v8 1 0.15 10.0 fia_n {fa_helper fa} {start}
-pair nfet_01v8 1 0.15 11.0 fia_n {fa_load fa} {low_noise}
-pair nfet_01v8 1 0.15 12.0 fia_n {fa_load_helper fa_load} {low_noise}
-pair nfet_01v8 1 0.15 13.0 fia_n {fa_load vss} {start_b}
-tap -14.0 fia_n vss
-tap 14.0 fia_n vss
+pair nfet_01v8 2 0.15 8.0 fia_n {cr1_bottom vss} {reset} {cr1_bottom cr2_bottom}
+pair nfet_01v8 0.42 0.15 10.0 fia_n {fa head} {reset}
+mos nfet_01v8 0.42 0.15 -9.0 fia_n {fb fa} {reset}
+mos nfet_01v8 0.42 0.15 9.0 fia_n {vmid head} {reset}
+mos nfet_01v8 0.42 0.15 -11.0 fia_n {head tail} {reset}
+pair nfet_01v8 1 0.15 12.0 fia_n {fa_load fa} {low_noise}
+pair nfet_01v8 1 0.15 13.0 fia_n {fa_load_helper fa_load} {low_noise}
+pair nfet_01v8 1 0.15 14.0 fia_n {fa_load vss} {reset}
+tap -15.0 fia_n vss
+tap 15.0 fia_n vss
+
+# Balance the FIA rows
+# The head and tail stubs at +11 mirror the head-tail gate at -11. fa faces the p-channel dummies' inner
+# contacts, so fb gets one stub without a device to match.
+foreach rowname {fia_p fia_n} {
+    spare_stub $rowname head 10.78
+    spare_stub $rowname tail 11.22
+}
+spare_stub fia_p fb 6.1
 
 # Draw the latch n-channel row
 # The detection devices are D A B B A D and the forced pair A B ... B A, both in common centroid.
-mos nfet_01v8_lvt 2 0.15 -2.5 latch_n {vss vss} {vss}
-mos nfet_01v8_lvt 2 0.15 -1.5 latch_n {sense_a fa} {fb}
-mos nfet_01v8_lvt 2 0.15 -0.5 latch_n {sense_b fb} {fa}
-mos nfet_01v8_lvt 2 0.15 0.5 latch_n {fb sense_b} {fa}
-mos nfet_01v8_lvt 2 0.15 1.5 latch_n {fa sense_a} {fb}
-mos nfet_01v8_lvt 2 0.15 2.5 latch_n {vss vss} {vss}
+mos nfet_01v8_lvt 0.75 0.15 -2.5 latch_n {vss vss} {vss}
+mos nfet_01v8_lvt 0.75 0.15 -1.5 latch_n {sense_a fa} {fb}
+mos nfet_01v8_lvt 0.75 0.15 -0.5 latch_n {sense_b fb} {fa}
+mos nfet_01v8_lvt 0.75 0.15 0.5 latch_n {fb sense_b} {fa}
+mos nfet_01v8_lvt 0.75 0.15 1.5 latch_n {fa sense_a} {fb}
+mos nfet_01v8_lvt 0.75 0.15 2.5 latch_n {vss vss} {vss}
 mos nfet_01v8_lvt 4 0.15 -5.0 latch_n {pair_a latch_tail} {fb}
 mos nfet_01v8_lvt 4 0.15 -4.0 latch_n {latch_tail pair_b} {fa}
 mos nfet_01v8_lvt 4 0.15 4.0 latch_n {pair_b latch_tail} {fa}
@@ -313,7 +338,7 @@ tap 11.0 latch_n vss
 # Draw the latch p-channel row
 mos pfet_01v8 1 0.15 0.0 latch_p {vdd latch_tail} {fire}
 pair pfet_01v8 0.42 0.15 1.0 latch_p {sense_a vdd} {start}
-pair pfet_01v8 0.42 0.15 2.0 latch_p {detected vdd} {sense_a}
+pair pfet_01v8 2 0.15 2.0 latch_p {detected vdd} {sense_a}
 pair pfet_01v8 0.5 0.15 3.0 latch_p {pair_a vdd} {fire}
 pair pfet_01v8 0.5 0.15 4.0 latch_p {latch_a vdd} {start}
 pair pfet_01v8 1 0.15 5.0 latch_p {latch_a vdd} {latch_b}
@@ -326,8 +351,8 @@ tap 10.2 latch_p vdd
 well latch_p -10.8 10.8
 
 # Draw the first logic n-channel row
-pair nfet_01v8 0.42 0.15 2.0 logic1_n {detected_s1 detected} {sense_a}
-pair nfet_01v8 0.42 0.15 3.0 logic1_n {vss detected_s1} {sense_b}
+pair nfet_01v8 0.42 0.35 1.8 logic1_n {detected_s1 detected} {sense_a}
+pair nfet_01v8 0.42 0.35 3.3 logic1_n {vss detected_s1} {sense_b}
 pair nfet_01v8 1 0.15 6.2 logic1_n {outp_first vss} {latch_a}
 pair nfet_01v8 0.84 0.15 7.2 logic1_n {outp_mid vss} {outp_first}
 pair nfet_01v8 1 0.15 8.2 logic1_n {outp vss} {outp_mid}
@@ -336,13 +361,17 @@ tap -10.2 logic1_n vss
 tap 10.2 logic1_n vss
 
 # Draw the second logic row pair
+# The reset gate (a NOR3 of start, cr1_on and low_noise, then two inverters) fills the left end.
 foreach gate {
+    {-13.5  2 {vdd reset} {reset_b}        1 {vss reset} {reset_b}}
+    {-12.5  2 {vdd reset_b} {resting}      1 {vss reset_b} {resting}}
+    {-11.5  1 {resting rest_s2} {low_noise} 0.42 {resting vss} {low_noise}}
+    {-10.5  1 {rest_s2 rest_s1} {cr1_on}   0.42 {vss resting} {cr1_on}}
     {-9.5   2 {start_b vdd} {start}        1 {start_b vss} {start}}
-    {-8.5   2 {cr1_on vdd} {cr1_on_b}      1 {cr1_on vss} {cr1_on_b}}
-    {-7.5   2 {cr1_on_b vdd} {run_d}       1 {cr1_on_b vss} {run_d}}
-    {-6.5   0.84 {run_d vdd} {run_b}       0.42 {run_d vss} {run_b}}
+    {-8.5   2 {cr1_on vdd} {run_b}         1 {cr1_on vss} {run_b}}
+    {-7.5   1 {rest_s1 vdd} {start}        0.42 {resting vss} {start}}
     {-5.5   2 {run_b vdd} {run}            1 {run_b vss} {run}}
-    {-4.5   0.84 {run run_s} {decided}     0.42 {run vss} {decided}}
+    {-4.5   0.84 {run run_s} {fire}        0.42 {run vss} {fire}}
     {-3.5   0.84 {run_s vdd} {start_b}     0.42 {vss run} {start_b}}
     {-2.5   0.84 {decided vdd} {undecided} 0.42 {decided vss} {undecided}}
     {-1.5   0.84 {valid_b vdd} {decided}   0.42 {valid_b vss} {decided}}
@@ -362,29 +391,30 @@ foreach gate {
     mos pfet_01v8 $pw 0.15 $x logic2_p $pc $pg
     mos nfet_01v8 $nw 0.15 $x logic2_n $nc $ng
 }
-tap -10.6 logic2_p vdd
+tap -14.5 logic2_p vdd
 tap 11.6 logic2_p vdd
-tap -10.6 logic2_n vss
+tap -14.5 logic2_n vss
 tap 11.6 logic2_n vss
-well logic2_p -11.2 12.2
+well logic2_p -15.1 12.2
 
 # Draw the trim switches
+# Each group's fa_load switch mirrors its fb_load switch, so that both loads have the same neighbours,
+# and the trim_b vertical runs over the reset switch, clear of both.
 puts "drawing the trim switches"
 foreach group {
-    {4 -12.9 3.36 2 -8.2}
-    {3 -5.9 3.36 1 -3.72}
-    {2 -1.9 1.68 1 -0.5}
-    {1 2.1 0.84 1 4.6}
-    {0 6.1 0.42 1 9.6}
+    {4 -12.9 3.36 2 -10.4}
+    {3 -5.9 3.36 1 -4.9}
+    {2 -1.9 1.68 1 -0.9}
+    {1 2.1 0.84 1 3.1}
+    {0 6.1 0.42 1 7.1}
 } {
     lassign $group k x w fingers turn
-    set x0 $x
     for {set f 0} {$f < $fingers} {incr f} {
-        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "trim_unit$k fa_load" : "fa_load trim_unit$k"}] "trim$k"
+        mos nfet_01v8 $w 0.15 $x trim_n [expr {($fingers - 1 - $f) % 2 ? "trim_unit$k fa_load" : "fa_load trim_unit$k"}] "trim$k"
         set x [expr {$x + 1.0}]
     }
     for {set f 0} {$f < $fingers} {incr f} {
-        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "vss trim_mid$k" : "trim_mid$k vss"}] start_b
+        mos nfet_01v8 $w 0.15 $x trim_n [expr {$f % 2 ? "vss trim_mid$k" : "trim_mid$k vss"}] reset
         set x [expr {$x + 1.0}]
     }
     for {set f 0} {$f < $fingers} {incr f} {
@@ -397,7 +427,7 @@ foreach group {
     lappend trim_pins trim$k $x
 }
 mos nfet_01v8 0.42 0.15 10.1 trim_n {fa_load trim_fixed} vss
-mos nfet_01v8 0.42 0.15 11.1 trim_n {trim_fixed_mid vss} start_b
+mos nfet_01v8 0.42 0.15 11.1 trim_n {trim_fixed_mid vss} reset
 mos nfet_01v8 0.42 0.15 12.1 trim_n {trim_fixed fb_load} vdd
 tap -13.9 trim_n vss
 tap 13.1 trim_n vss
@@ -426,14 +456,15 @@ vertical outn_mid 8.7 {l g n}
 vertical outp -9.7 {l n}
 vertical outn 9.7 {l n}
 vertical detected 0.0 {l n g2}
-vertical cr1_on -10.4 {b n n2}
-vertical start -11.1 {t b g g2}
-vertical cr1_on_b -11.8 {t n g2 n2}
-vertical start_b -12.5 {t b n g2 n2 gt}
+vertical cr1_on -10.4 {b n g2 n2}
+vertical start_b -9.72 {n g2 n2}
+vertical resting -9.0 {n g2 n2}
+vertical reset_b -11.1 {t n g2 n2}
+vertical run_b -11.8 {t g2}
+vertical reset -12.5 {b n n2 gt}
 vertical low_noise 10.4 {b n n2}
 vertical low_noise_b 11.1 {t n g2 n2}
-vertical fire 11.8 {b g n n2}
-vertical run_d -6.72 {n g2 n2}
+vertical fire -3.72 {g g2}
 vertical run_b -5.72 {n g2 n2}
 vertical run -4.72 {n g2 n2}
 vertical decided -2.72 {n g2 n2}
@@ -442,11 +473,22 @@ vertical undecided 0.72 {n g2 n2}
 vertical valid 1.72 {n n2}
 vertical go_b 8.72 {n g2 n2}
 vertical vss -15.2 {m b l n n2 gt ct}
-vertical vdd 15.2 {l n n2 gt}
 vertical fa_load -13.9 {m ct}
 vertical fb_load 13.9 {m ct}
 
-# Draw the reservoir and helper capacitors
+# Mirror the verticals beside fa_load on the fb_load side
+# fire stands in for reset, and vdd for vss, so both reach as far down as their counterparts. start
+# and low_noise come down on both sides, although the reset gate needs only the left-hand copies.
+vertical fire 12.5 {b g n n2} [list [track gt reset]]
+vertical start -13.2 {g g2}
+vertical start 13.2 {g g2}
+vertical low_noise -14.55 {b g2}
+vertical low_noise 14.55 {b g2}
+cut g2 start 0.0
+cut g2 low_noise 0.0
+vertical vdd 15.2 {l n n2 gt} [list [expr {$chan(m,bottom) - 0.5}] [track ct vss]]
+
+# Draw the reservoir and load helper capacitors
 # Metal3 must keep 1.34 um from every MIM capacitor but its own plate, so the verticals stop below
 # the capacitors and metal4 climbs the rest.
 puts "drawing the capacitors"
@@ -463,33 +505,34 @@ proc climb {net x name y_end y_top {width 0.4}} {
     paint_rect m4 [expr {$x - $width / 2.0}] [expr {$y_end - 0.165}] [expr {$x + $width / 2.0}] $y_top
 }
 
-# Place Cr1 and the helper capacitors
-set y_end [expr {$chan(t,top) + 0.35}]
-set helper_low [expr {$chan(t,top) + 4.2}]
-set helper_high [expr {$helper_low + 5.34}]
-set cr1_y [expr {$chan(t,top) + 9.95}]
-cap 16 16 0 $cr1_y 1
-foreach side {-1 1} {
-    set cx [expr {$side * 12.4}]
-    set flip [expr {$side < 0}]
-    cap 4.5 4.5 $cx $helper_low $flip
-    cap 4.4 4.4 $cx $helper_high $flip
-    paint_rect m3 [expr {$cx - 2.68}] [expr {$helper_low + 2.3}] [expr {$cx + 2.68}] [expr {$helper_high - 2.3}]
-}
+# Place the load helper capacitors, with Cr1 across the cell above them
+# The climbs turn to metal4 below the top track of channel t, so that the helpers can sit as low as
+# that track's metal3 allows. Cr1 is drawn 29.88 x 6.56 um, the area of the schematic's 14 x 14 um
+# in the width of the cell. Its capacitor keeps 1.54 um from the helpers', so that each bottom plate
+# stays 1.34 um clear of the other capacitor.
+set y_end [expr {$chan(t,top) - 0.25}]
+set cap_y [expr {$chan(t,top) + 5.05}]
+set cr1_y [expr {$cap_y + 7.5 / 2.0 + 1.54 + 6.56 / 2.0}]
+cap 7.5 7.5 -10.95 $cap_y 1
+cap 7.5 7.5 10.95 $cap_y
+cap 29.88 6.56 0.0 $cr1_y 1
 
 # Join the helper plates to vss and their top plates to the load nodes
-vertical vss -15.2 {m} [list $helper_low]
-vertical vss 15.2 {m} [list $helper_low]
-climb fa_load_helper -13.2 m $y_end [expr {$helper_low - 1.5}]
-climb fb_load_helper 13.2 m $y_end [expr {$helper_low - 1.5}]
-climb fa_helper -9.45 m $y_end [expr {$helper_high + 0.2}]
-climb fb_helper 9.45 m $y_end [expr {$helper_high + 0.2}]
-paint_rect m4 -10.6 [expr {$helper_high - 0.2}] -9.25 [expr {$helper_high + 0.2}]
-paint_rect m4 9.25 [expr {$helper_high - 0.2}] 10.6 [expr {$helper_high + 0.2}]
+vertical vss -15.2 {m} [list $cap_y]
+vertical vss 15.2 {m} [list $cap_y]
+climb fa_load_helper -13.2 m $y_end [expr {$cap_y - 2.0}]
+climb fb_load_helper 13.2 m $y_end [expr {$cap_y - 2.0}]
 
 # Join Cr1 to its switches
-climb cr1_top -6.5 m $y_end [expr {$cr1_y - 7.0}]
-climb cr1_bottom -8.22 m $y_end [expr {$cr1_y - 7.0}] 0.48
+# The bottom plate is reached along the gap above the helpers, from its contact at the left edge.
+# A vss strip from the right helper's contact mirrors it over the other helper.
+set gap_y [expr {$cap_y + 7.5 / 2.0 + 0.77}]
+climb cr1_top -1.05 m $y_end [expr {$cr1_y - 2.5}]
+climb cr1_bottom -3.15 m $y_end [expr {$gap_y + 0.2}] 0.48
+paint_rect m4 -15.40 [expr {$gap_y - 0.2}] -2.91 [expr {$gap_y + 0.2}]
+paint_rect m4 -15.40 [expr {$gap_y - 0.2}] -14.92 [expr {$cr1_y - 2.8}]
+paint_rect m4 2.91 [expr {$gap_y - 0.2}] 15.16 [expr {$gap_y + 0.2}]
+paint_rect m4 14.68 [expr {$cap_y + 3.5}] 15.16 [expr {$gap_y + 0.2}]
 
 # Draw the trim array
 # Upper units join trim_unit at their top plates through the left metal4 strip and trim_mid at their
@@ -542,19 +585,49 @@ paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -14.75 [expr {$vy + 0.165}]
 paint_rect m4 -15.15 [expr {$mid_top - 0.15}] -12.72 [expr {$mid_top + 0.15}]
 
 # Draw Cr2 below the array
-# Metal4 comes down from channel m through the gaps between the array's plate groups.
-set cr2_y [expr {$mid_top - 4 * 1.84 - 0.7 - 1.4 - 2.76}]
-cap 16 5.52 4.12 $cr2_y 1
+# Cr2 is drawn 28 x 9.14 um, the area of the schematic's 16 x 16 um in the width of the array.
+# Metal4 comes down from channel m through the gaps between the array's plate groups, and the
+# bottom plate is reached along the strip between the array and Cr2.
+set cr2_top_edge [expr {$mid_top - 4 * 1.84 - 0.7 - 1.4}]
+set cr2_y [expr {$cr2_top_edge - 9.14 / 2.0}]
+cap 28 9.14 0.0 $cr2_y 1
 set turn1 [expr {$chan(gt,top) - 0.3}]
 set turn2 [expr {$turn1 - 0.8}]
+set turn3 [expr {$cr2_top_edge + 0.63}]
 climb cr2_bottom 6.5 m [track m cr2_bottom] [track m cr2_bottom]
 climb cr2_top 7.5 m [track m cr2_top] [track m cr2_top]
 paint_rect m4 6.3 [expr {$turn1 - 0.2}] 6.7 [track m cr2_bottom]
 paint_rect m4 -4.35 [expr {$turn1 - 0.2}] 6.7 [expr {$turn1 + 0.2}]
-paint_rect m4 -4.35 [expr {$cr2_y + 2.0}] -3.85 [expr {$turn1 + 0.2}]
+paint_rect m4 -4.35 [expr {$turn3 - 0.2}] -3.85 [expr {$turn1 + 0.2}]
+paint_rect m4 -14.46 [expr {$turn3 - 0.2}] -3.85 [expr {$turn3 + 0.2}]
+paint_rect m4 -14.46 [expr {$cr2_top_edge - 1.0}] -13.98 [expr {$turn3 + 0.2}]
 paint_rect m4 7.3 [expr {$turn2 - 0.2}] 7.7 [track m cr2_top]
 paint_rect m4 0.8 [expr {$turn2 - 0.2}] 7.7 [expr {$turn2 + 0.2}]
-paint_rect m4 0.8 [expr {$cr2_y + 1.0}] 1.2 [expr {$turn2 + 0.2}]
+paint_rect m4 0.8 [expr {$cr2_top_edge - 1.0}] 1.2 [expr {$turn2 + 0.2}]
+
+# Give the tracks beside each net of a pair the same length
+land m cr1_top -8.22
+land m cr2_top 3.15
+land m cr2_top 8.22
+land m cr2_bottom 1.05
+land b fa -5.0
+land b fa 5.0
+land l sense_b -1.72
+
+# Match the reset gate's tracks beside fa_load on the fb_load side
+# lp_en stands in for reset_b, and fire for reset.
+land g2 low_noise 11.25
+land g2 lp_en 13.5
+land n fire 13.28
+land n2 fire 13.28
+
+# Run the supply tracks across the cell, so that both load verticals cross them
+foreach name {b l n n2 gt ct} { land $name vss 15.2 }
+foreach name {l n gt} { land $name vdd -15.2 }
+
+# Run both load tracks across the array
+land ct fa_load 13.9
+land ct fb_load -13.9
 
 puts "drawing the tracks"
 draw_tracks
@@ -562,7 +635,7 @@ draw_tracks
 # Label the ports
 pin inp metal3 -4.2 [track t inp]
 pin inn metal3 4.2 [track t inn]
-pin start metal3 -11.1 [track t start]
+pin start metal3 -13.2 [track g start]
 pin lp_en metal2 10.5 [track g2 lp_en]
 pin ln_en metal2 2.5 [track g2 ln_en]
 pin trig metal2 8.5 [track g2 trig]
@@ -572,6 +645,7 @@ pin valid metal3 1.72 [track n valid]
 pin vdd_fia metal3 -14.55 [track t vdd_fia]
 pin vdd metal3 15.2 [track l vdd]
 pin vss metal3 -15.2 [track m vss]
+pin vmid metal2 8.78 [track m vmid]
 foreach {net x} $trim_pins { pin $net metal2 $x [track gt $net] }
 select top cell
 gds write $out

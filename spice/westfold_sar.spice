@@ -17,9 +17,9 @@ xdac_n top_n vref vss
 
 * comparator, its FIA pin tied to vdd
 xcomparator top_p top_n start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0
-+ outp outn valid vdd vdd vss comparator
++ outp outn valid vmid vdd vdd vss comparator
 
-xdelay start pd ln_en trig vdd vss delay_gen
+xdelay start pd ln_en trig vmid vdd vss delay_gen
 
 xlogic clk pd outp outn valid track track_b start lp_en
 + sw_p_a_9 sw_p_a_8 sw_p_a_7 sw_p_a_6 sw_p_a_5 sw_p_a_4 sw_p_a_3 sw_p_a_2 sw_p_a_1
@@ -38,6 +38,7 @@ cwire_outn outn vss 10f
 cwire_lp_en lp_en vss 10f
 cwire_ln_en ln_en vss 10f
 cwire_trig trig vss 10f
+cwire_vmid vmid vss 10f
 cwire_track track vss 20f
 cwire_track_b track_b vss 20f
 cwire_vinp vinp vss 20f

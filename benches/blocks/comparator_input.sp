@@ -1,6 +1,6 @@
 westfold-sar comparator: input capacitance on a top plate in reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd vss
+.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd vss
 .include ../../build/xschem/comparator.spice
 .ends
 * The array sees the comparator in reset between decisions, when its pmos inputs are on and its
@@ -20,7 +20,9 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd 0 comparator
+* vmid at the delay generator's level, which it holds within 40 mV at every corner
+vlevel vmid 0 0.9
+xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd 0 comparator
 .control
 foreach level 0.6 1.2 0.9
   alterparam vin=$level

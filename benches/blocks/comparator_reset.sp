@@ -1,6 +1,6 @@
 westfold-sar comparator: supply current while start is low, ff, 1.98 V, 70 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd vss
+.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd vss
 .include ../../build/xschem/comparator.spice
 .ends
 * The top plates are swept over the tracking range; the trim code mixes ones and zeros.
@@ -19,7 +19,9 @@ vt3 trim3 0 0
 vt2 trim2 0 {vsup}
 vt1 trim1 0 0
 vt0 trim0 0 {vsup}
-xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd 0 comparator
+* vmid at the delay generator's level, which it holds within 40 mV at every corner
+vlevel vmid 0 0.9
+xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd 0 comparator
 .control
 foreach level 0.3 0.9 1.5
   alterparam vin=$level

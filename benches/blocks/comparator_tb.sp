@@ -1,6 +1,6 @@
 westfold-sar comparator: one conversion's decisions, energy and power at typical
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd vss
+.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd vss
 .include ../../build/xschem/comparator.spice
 .ends
 * The residues of a binary search on +303.7 mV over 2.4 V full scale, one decision every 60 ns, lp_en
@@ -44,7 +44,9 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd 0 comparator
+* vmid at the delay generator's level, which it holds within 40 mV at every corner
+vlevel vmid 0 0.9
+xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd 0 comparator
 coutp outp 0 35f
 coutn outn 0 35f
 cvalid valid 0 10f

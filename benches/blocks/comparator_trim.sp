@@ -1,6 +1,6 @@
 westfold-sar comparator: one forced decision for the trim sweep
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd vss
+.subckt comparator inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd vss
 .include ../../build/xschem/comparator.spice
 .ends
 * ln_en and trig at the delay generator's typical times (energy bench)
@@ -24,7 +24,9 @@ vt3 trim3 0 {vsup*b3}
 vt2 trim2 0 {vsup*b2}
 vt1 trim1 0 {vsup*b1}
 vt0 trim0 0 {vsup*b0}
-xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vdd_fia vdd 0 comparator
+* vmid at the delay generator's level, which it holds within 40 mV at every corner
+vlevel vmid 0 0.9
+xdut inp inn start lp_en ln_en trig trim4 trim3 trim2 trim1 trim0 outp outn valid vmid vdd_fia vdd 0 comparator
 coutp outp 0 35f
 coutn outn 0 35f
 cvalid valid 0 10f

@@ -1,6 +1,6 @@
 # westfold-sar
 
-westfold-sar is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 for a multi-channel wearable biopotential chip. It samples on the top plates of two split binary capacitor arrays through bootstrapped switches and converts in 11 asynchronous decisions, one of them redundant. Its comparator is a floating-inverter amplifier (FIA) with a latch that detects the noise-critical moment: a large residue fires the latch by itself in low-power mode, and only a small one pays for low-noise mode. A 5-bit capacitive trim on the FIA outputs cancels the comparator's offset. The SAR logic captures each decision in set-reset flags that the comparator sets directly, so no clock samples a decision. Supply is 1.62 to 1.98 V, temperature 0 to 70 C, and full scale is 2.4 Vpp differential around 0.9 V.
+westfold-sar is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 for a multi-channel wearable biopotential chip. It samples on the top plates of two split binary capacitor arrays through bootstrapped switches and converts in 11 asynchronous decisions, one of them redundant. Its comparator is a floating-inverter amplifier (FIA) with a latch that detects the noise-critical moment: a large residue fires the latch by itself in low-power mode and opens the FIA's reservoirs at once, and only a small one pays for low-noise mode. In reset the FIA's nodes are joined to each other rather than pulled to the rails, so a decision costs only what its reservoirs delivered. A 5-bit capacitive trim on the FIA outputs cancels the comparator's offset. The SAR logic captures each decision in set-reset flags that the comparator sets directly, so no clock samples a decision. Supply is 1.62 to 1.98 V, temperature 0 to 70 C, and full scale is 2.4 Vpp differential around 0.9 V.
 
 Every analog block is a transistor-level xschem schematic, the SAR logic runs as sky130_fd_sc_hd transistor netlists with junction areas and wire loads, and only the comparator is drawn (doc/comparator_layout.md).
 
@@ -13,7 +13,7 @@ vinp --[tgate]--+-- top_p --+                                  |        |
                 |  cdac_n   +-->| FIA + latch  |<-- lp_en ----| (hd cells)|
 vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
                                 +--------------+              +-----------+
-                                   ^ ln_en, trig                  |
+                                   ^ ln_en, trig, vmid            |
                                 +--------------+  start           | sw_p_*, sw_n_*
                                 |  delay_gen   |<-----------------+--> cdac drivers (from vref)
                                 +--------------+
@@ -27,7 +27,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 
 | Figure | Limit | Typical | Slow | Fast | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted comparator | CI, convert |
+| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted comparator | CI, convert |
 | Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.04 | 38.29 | 62.00 | extracted comparator | CI, convert |
 | First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted comparator | CI, wake |
 | Power-down current, clock running (uA) | at most 2 at fast | | | 0.701 | extracted comparator | CI, sleep |
@@ -48,6 +48,8 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the energy ratio, because the comparator's wiring adds about 230 fJ to every decision and at slow the 100 mV input is not decided before low-noise mode begins. The drawn comparator is DRC clean in both decks and matches its schematic, and signoff/comparator.toml ends SIGNOFF OPEN on the same row. Four of the five planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and the drawn latch gates); the comparator's detection fault aims at the energy ratio, which fails without it, so it stays in as a listed miss. The self-trigger level, the simulation cost and the CI time are open too. Every open item, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 3945d2b, with an empty HOME: CI run took 1885 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. A second clean-clone run on commit 423640b, which sets the whole-ADC solver options once in the fixture, printed the same figures in 2,163 s, with every tool slower on the machine that time. Later commits change documents and signoff/pending only.
 
 Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
+
+The 16-conversion ENOB checks function, not dynamic performance. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at slow and fast. The dynamic figure is the model's SNDR. `make spectrum` converts 64 samples of a -1 dBFS coherent sine at typical on transistors with the extracted comparator, as eight parts side by side, outside CI; that run has not been made yet.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -75,8 +77,8 @@ Both commands install the pinned Python packages of requirements.txt first. `mak
 | --- | --- | --- |
 | tgate | xschem/tgate.sch | bootstrapped nfet_01v8_lvt 3 um on a 133 fF MIM boost capacitor, with a pfet_01v8 1 um in parallel (doc/blocks.md) |
 | cdac | xschem/cdac.sch | 512 units of 1.35 um cap_mim_m3_1 a side, split halves, inverter drivers from vref (doc/blocks.md) |
-| comparator | xschem/comparator.sch, layout/comparator.tcl | FIA, noise-critical-moment latch, 5-bit trim (doc/comparator.md), drawn in Magic (doc/comparator_layout.md) |
-| delay_gen | xschem/delay_gen.sch | current-starved chain from a res_high_po bias, starved on the rising start edge only (doc/blocks.md) |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | FIA with a joined reset, noise-critical-moment latch that quenches the FIA as it fires, 5-bit trim (doc/comparator.md), drawn in Magic (doc/comparator_layout.md) |
+| delay_gen | xschem/delay_gen.sch | current-starved chain, starved on the rising start edge only; the low-power window from a replica of the FIA's stack, the low-noise window from a res_high_po bias, and vmid, a 0.9 V tap for the comparator (doc/blocks.md) |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_delay.sv | set-reset decision flags, arming latches, settling delay, redundancy decode and output register, 128 hd cells built by `make logic` (doc/logic.md) |
 | westfold_sar | spice/westfold_sar.spice | the top, with vdd_fia tied to vdd |
 

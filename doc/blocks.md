@@ -1,32 +1,38 @@
 # Sampling switch, capacitor array and delay generator
 
-These are the three analog leaf cells around the comparator. Each is an xschem schematic in xschem/ and is netlisted with `make build/xschem/NAME.spice`. The testbenches in benches/blocks wrap the netlist in their own `.subckt` line, because xschem comments out the subcircuit lines of a top-level schematic. Every figure below was printed by the named testbench at the named corner. The delay generator and capacitor array testbenches use a plain `.lib` process section (tt, ss or ff), so their slow runs use nominal MIM and poly values. The sampling switch testbench applies the full sign-off corners.
+These are the three analog leaf cells around the comparator. Each is an xschem schematic in xschem/ and is netlisted with `make build/xschem/NAME.spice`. The testbenches in benches/blocks wrap the netlist in their own `.subckt` line, because xschem comments out the subcircuit lines of a top-level schematic. Every figure below was printed by the named testbench at the named corner. The capacitor array testbench uses a plain `.lib` process section (tt, ss or ff), so its slow runs use nominal MIM and poly values. The sampling switch and delay generator testbenches apply the full sign-off corners.
 
 ## Delay generator
 
-A res_high_po resistor (W 0.35 um, L 1400 um, about 1.4 MOhm) feeds a diode-connected nfet (W 1 um, L 2 um) with about 0.8 uA at typical. Three stages follow. Each has a minimum inverter whose pull-down runs through a starved nfet (L 2 um) mirrored from the diode, and a follower inverter (L 0.5 um) that limits crowbar current while the slow node ramps. ln_en is buffered from the first stage and trig from the third. The pull-ups are unstarved, so a falling start resets every stage within about 1 ns, whatever point the discharge had reached.
+The delay generator raises ln_en T1 after the rising start and trig T2 after it, and gives the comparator vmid, the level to which the FIA's nodes are joined in reset. T1 closes the low-power window, so it must follow the FIA, whose current is set by the stack of a pfet_01v8 and an nfet_01v8_lvt threshold across the supply and collapses at the slow corner. T1 is therefore built without the poly resistor. Its first stage is starved by three times the current of a replica of that stack (a pfet 0.42/2 diode over an lvt nfet 0.42/0.8 diode, 0.75 uA at typical, 0.16 uA at slow and 2.1 uA at fast), and its second stage is starved by an nfet at full gate drive into a 40 fF MOS capacitor, which compresses the spread. The two window stages that set T2 minus T1 are starved, as before, from the res_high_po bias (W 0.35 um, L 1400 um) into a diode-connected nfet. vmid is the top of a long nfet diode (1/10) near its zero-temperature-coefficient bias, fed through a second resistor leg of 690 um and tapped 10 um above the diode, with a 16 x 16 um MIM capacitor on it. Each stage has an unstarved pull-up, so a falling start resets every stage within about 2 ns, whatever point the discharge had reached.
 
 | Device | Size (um) | Reason |
 | --- | --- | --- |
-| MS1 | 0.6 / 2 | sets T1 |
-| MS2, MS3 | 0.74 / 2 | set T2 minus T1 |
-| MF1 to MF3 | 0.42 / 0.5 | crowbar current on slow ramps |
-| output stage | p 1.0, n 0.5 / 0.15 | drives 30 fF plus 5 fF of wire |
+| MRP, MRN | pfet 0.42 / 2, lvt nfet 0.42 / 0.8 | replica of the FIA's stack |
+| MS1 | lvt 1.26 / 0.8 | three times the replica current, the tracking part of T1 |
+| MS2, MC2 | 0.42 / 4 at vdd, MOS capacitor 2 / 2.5 | the rest of T1, without the resistor |
+| MS3, MS4 | 0.9 / 2 | set T2 minus T1 from the resistor bias |
+| R3A, R3B, MV | 690 um and 10 um of res_high_po, nfet 1 / 10 | vmid near 0.9 V at every corner |
+| CMID | 16 x 16 um MIM, 0.53 pF | holds vmid while the comparator's joined nodes take a few fC from it |
+| output stages | p 1.0, n 0.5 / 0.15 | drive 30 fF plus 5 fF of wire |
 
-When pd is high, a pfet in series with the resistor opens, an nfet pulls the bias gate to vss, and pdb holds the first stage's node high. The whole chain then sits in its reset state with ln_en and trig low.
+When pd is high, a pfet in series with both resistor legs opens, nfets pull every bias gate and vmid to vss, the replica's top is held at vdd, and pdb holds the first stage's node high. The whole chain then sits in its reset state with ln_en and trig low, and no static current flows.
 
-| Figure | Typical | Slow | Fast | Target |
-| --- | --- | --- | --- | --- |
-| T1 (ns) | 6.02 | 7.63 | 6.98 | about 6, at most 10 slow, at least 3 fast |
-| T2 (ns) | 15.8 | 18.3 | 18.1 | about 16, at most 25 slow, at least 8 fast |
-| ln_en reset after start falls (ns) | 0.61 | 0.87 | 0.42 | about 3 |
-| trig reset after start falls (ns) | 0.85 | 1.22 | 0.59 | about 3 |
-| Largest output during a 3 ns start pulse (mV) | 0.007 | 0.007 | 0.07 | stays low |
-| T1, T2 on the long pulse 6 ns after the short one (ns) | 6.18, 16.1 | 7.85, 18.6 | 7.15, 18.3 | unchanged |
-| Power, 11 pulses in 1 us, bias included (uW) | 4.70 | 3.58 | 6.72 | about 5 at typical |
-| Supply current in pd, from the transient (uA) | 0.0009 | 0.00007 | 0.068 | under 0.1 at fast |
+The testbench (`sh delay_gen_tb.sh typical slow fast` in benches/blocks, at any section of corners.lib) drives start through 200 Ohm with 1 ns edges (40 ns, 3 ns and 40 ns pulses, eleven 30 ns pulses at 60 ns spacing, one in pd and one 1 us after pd falls), loads ln_en with 30 fF, trig with 20 fF and vmid with 5 fF, draws 4 fC packets of alternating sign from vmid as each decision ends, and measures vmid's source resistance with a 100 nA step. Its corners apply the passives' sections as well.
 
-The testbench drives start through 200 Ohm with 1 ns edges (40 ns, 3 ns and 40 ns pulses, then eleven 30 ns pulses at 60 ns spacing) and loads ln_en with 30 fF and trig with 20 fF. Note that the fast corner gives longer delays than typical. The cause has not been examined yet, and the limits still hold with margin.
+| Figure | Typical | Slow | Fast | Fast, 1.62 V | Fast, passives high | Slow, passives low |
+| --- | --- | --- | --- | --- | --- | --- |
+| T1 (ns) | 6.45 | 13.61 | 4.70 | 7.54 | 4.70 | 13.61 |
+| T2 (ns) | 13.71 | 22.64 | 12.04 | 14.68 | 14.41 | 20.70 |
+| T2 minus T1 (ns) | 7.27 | 9.04 | 7.34 | 7.13 | 9.71 | 7.10 |
+| ln_en, trig reset after start falls (ns) | 1.22, 1.49 | 1.86, 2.21 | 0.89, 1.09 | 1.17, 1.43 | 0.89, 1.09 | 1.86, 2.21 |
+| vmid while running (V) | 0.905 | 0.884 | 0.934 | 0.862 | 0.884 | 0.921 |
+| vmid ripple with the 4 fC packets (mV) | 11.9 | 10.4 | 13.7 | 13.5 | 10.5 | 13.6 |
+| vmid source resistance (kOhm) | 128 | 142 | 120 | 134 | 140 | 121 |
+| Supply current, eleven pulses in 1 us (uA) | 5.33 | 3.87 | 7.89 | 4.89 | 7.36 | 4.30 |
+| Supply current in pd (nA) | 0.91 | 0.06 | 63.1 | 32.0 | 63.1 | 0.06 |
+
+A 3 ns start pulse lifts neither output by more than 0.07 mV, T1 after ten decisions and 1 us after pd equals the first T1, and vmid is back within 0.08 mV 1 us after pd falls. The previous chain, biased from the resistor alone, gave T1 of 5.94, 8.24 and 6.03 ns at typical, slow and fast on the same testbench, which moved by x1.39 from typical to slow while the FIA's decision moved by about x2.2.
 
 ## Capacitor array
 
@@ -156,7 +162,7 @@ The two boost capacitors take 128 um2 of MIM. With the thirteen small devices an
 
 ## Known gaps
 
-- Only the process section was switched for the slow and fast runs of the delay generator and the capacitor array. The res and cap high and low sections were not applied.
+- Only the process section was switched for the slow and fast runs of the capacitor array. The res and cap high and low sections were not applied there.
 - The sampling switch testbench drives en and enb from ideal 1 ns ramps, not from the logic's clkinv_4 and clkbuf_4. The whole ADC runs with the bootstrapped switch in every whole-ADC bench, whose figures are in the README.
 - The capacitor array testbench still loads top with 24 fF for the tgate, which now adds under 3 fF.
 - At the fast corner the sampling switch exceeds 1.98 V by up to 45 mV for under 1 ns at each rising en.

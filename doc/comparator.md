@@ -1,8 +1,8 @@
 # Comparator
 
-The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch, with a pair of cross-connected detection devices that sense the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA. A small one runs on into low-noise mode, where the larger reservoir, the larger loads and the trim capacitors are switched in, and trig forces the latch.
+The comparator is a floating-inverter amplifier (FIA) followed by a StrongARM latch, with a pair of cross-connected detection devices that sense the noise-critical moment, after "Energy-scalable FIA comparator with a noise-critical-moment auto-detecting latch", Sections II and III. A large input fires the latch by itself in low-power mode and quenches the FIA at once. A small one runs on into low-noise mode, where the larger reservoir, the larger loads and the trim capacitors are switched in, and trig forces the latch.
 
-Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. It replaced the first-cut comparator, whose input pair was about ten times too small in area for the offset target, whose self-trigger did not fire at the slow corner, and whose inner nodes floated in reset (design failure notes on the first-cut comparator and on the redrawn comparator in the ADC). The drawing is described in the comparator layout document.
+Its source is the schematic xschem/comparator.sch, which you edit in xschem or as text, with the reason for each size beside the device. The drawing is described in the comparator layout document. The present FIA joins its own nodes in reset instead of pulling them to the rails, which removed the fixed charge that every decision of the earlier drawn comparator spent (design failure notes on the FIA's reset charge, on the extracted self-trigger and on an aborted decision's reset).
 
 ## Ports
 
@@ -13,6 +13,7 @@ Its source is the schematic xschem/comparator.sch, which you edit in xschem or a
 | lp_en | input | high enables the self-trigger (decisions 1 to 5) |
 | ln_en, trig | input | from the delay generator: low-noise mode, then the forced decision |
 | trim4 to trim0 | input | offset trim, offset binary, code 16 in the middle |
+| vmid | input | the delay generator's 0.9 V tap, to which the FIA's nodes are joined in reset |
 | outp, outn | output | both low in reset, one rises with the decision; each drives about 35 fF |
 | valid | output | rises two gates after outp or outn; drives about 10 fF |
 | vdd_fia | supply | the FIA's own supply, tied to vdd in the top |
@@ -20,84 +21,129 @@ Its source is the schematic xschem/comparator.sch, which you edit in xschem or a
 
 ## Operation
 
-While start is low, head, tail and both FIA outputs are held at vdd_fia, so neither inverter conducts whatever the top-plate voltage. The output helpers, the low-noise load nodes with the trim units, and the middle nodes of the trim units are held at vss, and the low-noise load helpers at vdd_fia. Cr1 and Cr2 are recharged across vdd_fia and vss. The latch nodes, the latch's inner nodes, the latch tail and the two sense nodes are precharged to vdd. The inner nodes and the latch tail stay precharged until fire rises, as in any StrongARM latch, so they cannot take up charge from the falling FIA outputs through the forced pair's gate overlap while the FIA integrates (see the design failure note on the redrawn comparator in the ADC). No node is left floating and no path conducts, so the comparator draws only leakage in reset.
+In reset, transmission gates join fa, fb, head and tail to each other and head to vmid, so neither inverter conducts whatever the top-plate voltage. Cr1 and Cr2 are disconnected and recharged across vdd_fia and vss. The low-noise load nodes and the trim units' middle nodes are held at vss, and the low-noise load helpers at vdd_fia. The latch nodes, the latch's inner nodes, the latch tail and the two sense nodes are precharged to vdd, and the inner nodes and the latch tail stay precharged until fire rises. No node is left floating and no path conducts, so the comparator draws only leakage in reset.
 
-When start rises, each output shares its charge with its helper and comes down to about half the supply. Three gates later Cr1 is switched across head and tail, and the FIA integrates on Cr1 with the outputs and helpers as its load (low-power mode). Each detection device has its gate on one FIA output and its source on the other. Once the FIA's differential output passes its threshold, it discharges its sense node. With lp_en high, the symmetric NAND of the sense nodes fires the latch tail, the forced pair resolves the latch from the same outputs, and outp or outn rises. As soon as either output is high, run falls and disconnects the reservoirs, so a large input costs only part of Cr1's charge and never touches Cr2.
+The FIA's resets are driven by reset and reset_b, made from resting = not (start or cr1_on or low_noise), so they switch on only after every reservoir and load switch has opened. Normally a decision ends at fire, which has opened them already, and the reset follows start within three gates. A decision that start cuts short still resets cleanly.
 
-If the latch has not fired when ln_en rises, Cr2 (freshly charged) joins Cr1, and each output joins its low-noise load node and load helper. Each trim group is steered statically to fa_load for a high bit and to fb_load for a low one, and one fixed unit always goes to fb_load, so the differential charge that the units take from the outputs is proportional to the code minus 16. trig then turns on the latch tail. The forced pair sits under the cross-coupled nmos, so the latch current passes through the devices that the FIA drives.
+When start rises, run rises and Cr1 is switched across head and tail at once (low-power mode). Head jumps above the joined level and the tail below it, and the FIA integrates on its outputs. The charge that the outputs pass to the tail while they integrate is not lost: joining the nodes again in reset returns it, so vdd_fia only refills what the reservoirs delivered. Each detection device has its gate on one FIA output and its source on the other, so it discharges its own sense node once the FIA's differential output passes its threshold. With lp_en high, the NAND of the sense nodes fires the latch tail. Fire also ends run, which opens both reservoir switches and blocks low-noise mode, so a large input costs only part of Cr1's charge, and the latch resolves on the held outputs through the forced pair.
 
-The trim acts in low-noise mode only, so the low-power offset is the untrimmed one. Its weight follows the low-noise gain, which moves little with temperature because most of the charge is integrated in moderate inversion.
+If the latch has not fired when ln_en rises, Cr2 (freshly charged) joins Cr1, and each output joins its low-noise load node and load helper. Each trim group is steered statically to fa_load for a high bit and to fb_load for a low one, and one fixed unit always goes to fb_load, so the differential charge that the units take from the outputs is proportional to the code minus 16. trig then fires the latch, which opens the reservoirs as well.
 
-Note that the output level after the helper share follows the supply and the thresholds. The FIA can only produce a difference of twice the distance from that level to head or tail, so the helper size and the pmos length were chosen together to keep the self-trigger between 25 and 60 mV at all three corners (see the design failure note on the self-trigger corners).
+The trim acts in low-noise mode only, so the low-power offset is the untrimmed one. The load helpers are about four times the outputs' low-power load, which sets the level that the trim units charge to and keeps the trim weight within 8% over the supply range.
+
+Note that a detection device can pull its sense node down only to the lower output's level, which sits near 0.9 V at the fast corner where the p-channel pair is strong. The NAND's 2 um p-channel devices over 0.35 um n-channel stacks therefore switch with the sense node well above mid-supply, and the 14 um Cr1 gives the extracted FIA, whose outputs each carry about 26 fF of wiring, the gain to fire at 60 mV in time at every corner.
 
 ## Sizes
 
 | Device group | Size | Reason |
 | --- | --- | --- |
-| FIA pmos | pfet 16/0.18, 2 fingers | offset sigma; it is on in reset, so its area costs most of the input capacitance; L 0.18 keeps head high at the fast corner |
-| FIA nmos | lvt nfet 8/0.8, 2 fingers | offset sigma; it is off in reset, and long and narrow it adds little input capacitance; lvt for headroom at 1.62 V |
-| Cr1 | 16 um MIM, about 520 fF | low-power gain for a self-trigger under 60 mV at the slow corner |
-| Cr2 | 9.4 um MIM, about 180 fF | low-noise charge for a trim step of 1.0 mV |
-| output helpers | 4.4 um MIM, about 41 fF | output level after the share |
-| low-noise load helpers | 4.5 um MIM, about 43 fF | output level after the trim units join |
-| trim unit | two 1 um MIM in series, about 1.3 fF | half the charge of the kit's smallest MIM, so Cr2 stays small |
+| FIA pmos | pfet 16/0.18, 2 fingers | offset sigma; L 0.18 keeps head high at the fast corner |
+| FIA nmos | lvt nfet 8/0.8, 2 fingers | offset sigma; long and narrow it adds little input capacitance; lvt for headroom at 1.62 V |
+| joining gates | five transmission gates, nfet and pfet 0.42/0.15 | fa to fb, fa and fb to head, head to tail, head to vmid; a few fF settle well inside the reset, and fa and fb each see one gate to the other output and one to head |
+| reset gate | NOR3 of 1 um pfets over 0.42 um nfets, then two inverters of 2/1 um | the resets wait for every switch to open; reset drives the trim units' middle-node resets too |
+| Cr1 | 14 um MIM, about 420 fF | low-power charge that fires 60 mV at least 1 ns before ln_en at every corner, extracted |
+| Cr2 | 16 um MIM, about 540 fF | low-noise charge |
+| low-noise load helpers | 7.5 um MIM, about 120 fF | four times the low-power load, and a trim weight that moves under 10% over the supply |
+| trim unit | two 1 um MIM in series, about 1.3 fF | half the charge of the kit's smallest MIM |
 | trim groups | units, steering switches and middle-node resets repeated 1, 2, 4, 8, 16 times (mult) | binary parasitics, so the steps stay even |
-| reset devices of head, tail, outputs, helpers, load nodes, latch tail | 1 um | settle within a 3 ns reset |
 | recharge switches, reservoir switches | 2 um; 4 um pfet to head, 2 um nfet to tail | recharge within the reset; little drop |
-| detection devices | lvt nfet 4/0.15 | lowest threshold the kit offers; each discharges a small sense node of its own |
+| detection devices | lvt nfet 1.5/0.15 | lowest threshold the kit offers; each loads fa and fb with a gate and a source, so small is fast |
+| detection NAND | pfets 2/0.15, nfets 0.42/0.35 in two stacks | switches while a sense node is still above mid-supply |
 | forced pair | lvt nfet 8/0.15 | drive from the low output level at the slow corner; its offset is divided by the low-noise gain |
 | cross-coupled pair | 1 um | regeneration after trig |
-| latch tail | two nfet 0.42/1.6 in parallel | slow onset, so the forced pair sets the imbalance before the cross-coupled pair regenerates (see the design failure note on the redrawn comparator in the ADC); two devices because one long gate does not fit the drawn latch row |
+| latch tail | two nfet 0.42/1.6 in parallel | slow onset, so the forced pair sets the imbalance before the cross-coupled pair regenerates (design failure note on the redrawn comparator in the ADC) |
 | first output stage | nfet 1.0, pfet 0.42 | switches near 0.5 V, so a latch node that has only started to fall passes no runt to the logic |
 | later output stages | 0.84/1.68, 2/4 | 35 fF of logic on outp and outn |
 
 ## Results
 
-The figures below are from the schematic netlist. The energy, noise and trim benches are sign-off benches run with `signoff sim signoff/adc.toml BENCH --corner NAME`, with the delay generator and the kit's passive corners. The others are in benches/blocks and use a plain `.lib` process section with nominal passives, with ln_en and trig driven at the delay generator's typical times. The figures here were run on the schematic with a single 0.5/1 latch tail, the low-threshold first output stage and the estimated wire loads that the schematic carried before it was drawn. The sign-off figures of the present schematic and of the drawn comparator are in the README and the comparator layout document. The figures of the drawn comparator are in the layout section, and the sign-off figures of the README come from the CI run that it names.
+The energy bench below is the comparator sign-off's (`signoff sim signoff/comparator.toml energy --corner NAME`), on the extracted netlist with the delay generator's schematic; the trim bench and the noise bench are signoff/adc.toml's, on the same extraction. The block testbenches in benches/blocks simulate the schematic netlist unless a row says otherwise. The crossings are in the crossing corners document.
 
 | Figure | Typical | Slow | Fast | Bench |
 | --- | --- | --- | --- | --- |
-| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.419 | 0.412 | 0.437 | energy |
-| FIA energy at 100 mV, 0.5 mV (fJ) | 397, 948 | 259, 628 | 600, 1374 | energy |
-| Low-noise decision at 0.5 mV, from start (ns) | 17.7 | 26.1 | 16.1 | energy |
-| Self-fires at +25, -25, +60, -60 mV | no, no, yes, yes | no, no, yes, yes | no, no, yes, yes | energy |
-| Low-noise input noise at 70 C, estimate (mV rms) | | 0.121 | | noise, 10.65 ns integration |
-| Trim weight at 27 C, 1.8 V (mV a code) | 0.969 | | | comparator trim sweep |
-| Trim steps over all 31 codes (mV) | 0.964 to 0.977, monotonic | | | comparator trim sweep |
-| Trim range, codes 0 and 31 (mV) | +15.51, -14.53 | | | comparator trim sweep |
-| Trim weight at 0 C, 70 C against 27 C | +2.2%, -2.0% | | | comparator trim sweep |
-| Trim weight at 1.62 V, 1.98 V against 1.8 V | +9.9%, -4.7% | | | comparator trim sweep |
-| Offset after +300 mV and after -300 mV, 3 ns reset (mV) | +0.0012, +0.0012 | | | comparator offset after a decision |
-| Input capacitance in reset, top plate at 0.6, 0.9, 1.2 V (fF) | 38.9, 34.5, 26.7 | | | comparator input capacitance |
-| One conversion's 11 decisions, FIA and vdd (pJ) | 8.08 + 7.94 | | | comparator conversion |
-| Power at 1 MS/s, FIA and latch (uW) | 16.0 | | | comparator conversion |
+| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45), extracted | 0.2276 | 0.2259 | 0.2351 | energy |
+| FIA energy at 100 mV, 0.5 mV, extracted (fJ) | 237, 1040 | 148, 656 | 362, 1538 | energy |
+| Latch fires at 100 mV, +60, -60 mV, from start, extracted (ns) | 2.55, 3.90, 3.96 | 5.32, 9.05, 9.41 | 1.85, 2.97, 3.13 | energy |
+| ln_en from start, T1 (ns) | 6.45 | 13.61 | 4.70 | delay generator testbench |
+| Fires before ln_en at +25 and -25 mV, extracted | no | no | no | energy |
+| Low-noise decision at 0.5 mV, from start, extracted (ns) | 17.1 | 28.4 | 14.5 | energy |
+| Preamplifier energy ratio, schematic | 0.153 | 0.150 | | energy ledger |
+| Low-noise input noise at 70 C, estimate, extracted (mV rms) | | 0.104 | | noise, 7.97 ns integration |
+| Trim weight at 27 C, 1.8 V (mV a code) | 0.891 | | | comparator trim sweep |
+| Trim steps over all 31 codes (mV) | 0.867 to 0.916, monotonic | | | comparator trim sweep |
+| Trim range, codes 0 and 31 (mV) | +14.26, -13.35 | | | comparator trim sweep |
+| Trim weight at 0 C, 70 C against 27 C | +2.3%, -2.3% | | | comparator trim sweep |
+| Trim weight at 1.62 V, 1.98 V against 1.8 V | +8.1%, -7.2% | | | comparator trim sweep |
+| Offset after +300 mV and after -300 mV, 3 ns reset (mV) | -0.17, +0.15 | | | comparator offset after a decision |
+| Input capacitance in reset, top plate at 0.6, 0.9, 1.2 V (fF) | 20.7, 21.0, 26.6 | | | comparator input capacitance |
+| Power at 1 MS/s, FIA and latch, schematic (uW) | 16.7 | | | comparator conversion |
+| Power at 1 MS/s, FIA and latch, extracted (uW) | 27.2 (8.6 pJ from vdd_fia, 18.6 pJ from vdd) | | | comparator conversion with the extracted netlist |
 
-A trim sweep of the present schematic, with the two-device tail and the inner nodes held until fire (`python3 comparator_trim.py` in benches/blocks), gives 0.916 mV a code at 27 C and 1.8 V, steps of 0.903 to 0.928 mV over all 31 codes, monotonic, a range of +14.67 to -13.74 mV, +1.8% and -1.8% at 0 and 70 C, and +9.3% and -4.5% at 1.62 and 1.98 V. With the single tail the weight rose by 9.9% at 1.62 V. The largest untrimmed low-noise offset of the 16 samples is 6.41 mV with the extracted comparator (CI), so the trim's error over supply is at most half a step (0.46 mV) plus 9.3% of 6.41 mV (0.60 mV), 1.06 mV against the 2 mV of the specification; the extracted comparator's weight over supply was not swept.
+The largest untrimmed low-noise offset of the 16 samples is 8.28 mV, so the trim's error over supply is at most half a step (0.45 mV) plus 8.1% of 8.28 mV (0.67 mV), 1.12 mV against the 2 mV of the specification. The extracted comparator's weight over supply was not swept.
 
-Offsets of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 and 70 C, with the extracted comparator (trim bench in the CI run that the README names; one corner alone: `signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`):
+Offsets and self-trigger levels of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 and 70 C, with the extracted comparator (`signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`, and the same at temp=70):
 
-| Offset, worst of 16 samples (mV) | Before trim | After trim |
+| Worst of 16 samples (mV) | 0 C | 70 C |
 | --- | --- | --- |
-| Low-noise mode | 6.41 | 1.09 |
-| Low-power mode, 0 C and 70 C | 30.47, 19.92 | the same (untrimmed) |
+| Low-noise offset before trim | 8.28 | 7.97 |
+| Low-noise offset after trim (at most 2) | 0.78 | 0.78 |
+| Low-power offset (untrimmed by design, inside 37.5) | 7.32 | 7.62 |
+| Self-trigger levels, smallest and largest magnitude | 38.96, 53.61 | 34.86, 50.10 |
 
-The schematic's low-power offset was at most 7.03 mV. The drawn comparator's wiring raises both self-trigger levels and makes them unequal, and the low-power offset is their middle.
+The model bench at typical, without mismatch, finds the two self-trigger edges at +46.6 and -44.8 mV (level 45.7 mV, low-power offset 0.88 mV). The trim bench and the model bench judge a decision self-fired when the latch's fire node rises before ln_en, as the energy bench does.
+
+## Energy ledger
+
+The energy ledger testbench splits the vdd_fia charge of a decision by the node group that each supply branch refills: the outputs (fa, fb, and the output helpers where a comparator has them), head, tail, Cr1, and Cr2 with the low-noise loads and trim units. It drives the comparator and the delay generator exactly as the energy bench does, with every element terminal on vdd_fia on its own 0 V source, and integrates each branch over the 100 mV and the 0.5 mV request windows, reset included. The branches add up to the whole vdd_fia charge within 0.001%. It uses the kit's SPICE netlists of the start handshake cells, so its extracted totals differ by under 1% from the comparator sign-off, whose handshake cells are extracted, and its slow section loads the inputs with 2.9 pF rather than 2.3 pF.
+
+The first table was run on the comparator of commit 49b58d5, before the redesign: its schematic netlist, and the extracted netlist that `signoff sim signoff/comparator.toml energy --corner typical` wrote.
+
+| Group, energy per decision (fJ) | Schematic, typical, 100 mV | 0.5 mV | Extracted, typical, 100 mV | 0.5 mV | Schematic, slow, 100 mV | 0.5 mV | Extracted, slow, 100 mV | 0.5 mV |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Outputs and helpers | 76.2 | 70.5 | 131.8 | 146.5 | 68.4 | 55.4 | 124.3 | 134.6 |
+| Head | 7.9 | 9.1 | 8.5 | 14.3 | -2.8 | -3.2 | -16.8 | -14.0 |
+| Tail | 55.5 | 45.2 | 108.3 | 102.3 | 46.2 | 36.5 | 107.9 | 95.0 |
+| Cr1 | 245.8 | 468.8 | 363.5 | 511.3 | 140.4 | 266.2 | 186.1 | 325.4 |
+| Cr2, low-noise loads and trim | 0.0 | 345.4 | 0.0 | 413.9 | 0.0 | 268.6 | 283.9 | 325.2 |
+| Wells and other | 0.1 | 0.2 | -0.2 | 0.0 | 0.1 | 0.0 | 0.1 | -0.1 |
+| Total | 385.4 | 939.3 | 612.0 | 1188.4 | 252.3 | 623.6 | 685.6 | 866.3 |
+| Ratio | 0.410 | | 0.515 | | 0.405 | | 0.791 | |
+
+The outputs and the tail were a fixed cost. Both were reset to vdd_fia, so their refill cost about 240 fJ of every extracted decision at typical, whatever the input, and the wiring doubled it against the schematic. At slow the extracted 100 mV decision was not decided before ln_en, so it paid for Cr2 as well. Head returned charge at slow; a short run showed head and Cr1's top plate about 0.12 V above vdd_fia after start, which points to the tail's reset charge lifting the floating Cr1, but this was not examined further.
+
+The second table was run on the present comparator: its schematic netlist, and the extracted netlist that the comparator sign-off's energy bench wrote at typical.
+
+| Group, energy per decision (fJ) | Schematic, typical, 100 mV | 0.5 mV | Extracted, typical, 100 mV | 0.5 mV | Schematic, slow, 100 mV | 0.5 mV | Extracted, slow, 100 mV | 0.5 mV |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Outputs | 0.0 | 0.0 | -1.0 | 0.5 | 0.0 | 0.0 | -1.6 | 1.3 |
+| Head | 0.0 | 0.0 | -0.2 | 0.1 | 0.0 | 0.0 | -0.3 | 0.3 |
+| Tail | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Cr1 | 142.2 | 289.8 | 243.5 | 307.9 | 88.7 | 150.5 | 158.1 | 159.0 |
+| Cr2, low-noise loads and trim | 0.0 | 633.5 | -0.2 | 721.7 | 0.0 | 417.7 | -0.3 | 489.5 |
+| Wells and other | -1.0 | 1.2 | -3.9 | 2.7 | -3.5 | 1.6 | -6.9 | 6.0 |
+| Total | 141.2 | 924.5 | 238.1 | 1032.9 | 85.2 | 569.8 | 149.0 | 656.0 |
+| Ratio | 0.153 | | 0.231 | | 0.150 | | 0.227 | |
+
+The outputs, head and tail now take no supply charge: joining them in reset returns what they exchanged while the FIA integrated. A self-fired decision costs only part of Cr1's charge, and a low-noise one adds Cr2 and the load helpers, so the ratio follows the reservoirs. The extracted 100 mV decision takes more of Cr1 than the schematic's, because the outputs' wiring slows the FIA and the latch fires later.
 
 ## Testbenches
 
 | Bench | Command | What it prints |
 | --- | --- | --- |
-| energy | `signoff sim signoff/adc.toml energy --corner NAME -j 1` | energy, decision time and self-firing of 100 mV, 0.5 mV, then plus and minus 25 and 60 mV back to back; trigger_in_window, ratio, decision_ns |
+| energy | `signoff sim signoff/comparator.toml energy --corner NAME` | energy, decision time, fire time and self-firing of 100 mV, 0.5 mV, then plus and minus 25 and 60 mV back to back; trigger_margin_ns, trigger_in_window, ratio, decision_ns |
 | noise | `signoff sim signoff/adc.toml noise --corner slow -j 1` | low-noise input noise at 70 C from .noise at mid-integration |
-| trim | `signoff sim signoff/adc.toml trim --corner typical -j 2` | trim code, offsets before and after trim in both modes, 16 samples at 0 and 70 C (about 3 hours) |
-| comparator trim sweep | `python3 comparator_trim.py` in benches/blocks | offset at every code, the steps, and the weight at 0 and 70 C and 1.62 and 1.98 V (about 8 minutes) |
+| trim | `signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0 -j 4` | trim code, offsets before and after trim in both modes and the self-trigger levels, for each of the 16 samples (about 15 minutes on four cores) |
+| comparator trim sweep | `python3 comparator_trim.py` in benches/blocks | offset at every code, the steps, and the weight at 0 and 70 C and 1.62 and 1.98 V (about 10 minutes) |
 | comparator offset after a decision | `python3 comparator_history.py` in benches/blocks | the offset bisected once after a +300 mV and once after a -300 mV decision |
 | comparator input capacitance | `ngspice -b comparator_input.sp` in benches/blocks | input capacitance in reset at three top-plate levels |
 | comparator conversion | `ngspice -b comparator_tb.sp` in benches/blocks | the 11 decisions of one conversion, their energy, and the power at 1 MS/s |
+| energy ledger | `python3 energy_ledger.py NETLIST CORNER` in benches/blocks | vdd_fia energy per node group at 100 mV and 0.5 mV, with the check against the whole supply (about 10 s a corner) |
 | comparator reset current | `ngspice -b comparator_reset.sp` in benches/blocks | supply current with start low at ff, 1.98 V, 70 C |
+
+The block testbenches in benches/blocks drive vmid from a 0.9 V source, as the delay generator holds it within 40 mV at every corner, and ln_en and trig at fixed times. The energy, noise, trim and model benches use the delay generator itself.
 
 ## Open items
 
-- The power at 1 MS/s is 16.0 uW at typical against about 5 uW planned. About 8 pJ a conversion is switching in the vdd domain (control, latch, reset gates and the 35 fF output loads), and the FIA takes about 0.36 pJ for a self-fired decision and 0.94 pJ for a low-noise one. Cr1 (520 fF) is sized for the slow corner's self-trigger. Disconnecting the output helpers once the outputs have shared down raised the low-power gain in a trial, which would let Cr1 shrink, but it makes the output level depend on gate delays and was not taken.
-- The trim range reaches -13.74 mV at code 31 against 15 mV, because the step is 0.92 mV. The largest untrimmed offset of the 16 samples is 6.41 mV, well inside it.
-- The self-trigger level of the extracted comparator misses 25 to 60 mV at typical and slow (signoff/pending). The model bench prints the self-trigger edges that it measures at each corner (112 mV at typical in CI).
+- The latch and control logic take about 18.6 pJ a conversion from vdd when extracted, against about 9 pJ on the schematic, mostly the wiring of fire, reset, reset_b and the control nets. The FIA takes about 8.6 pJ.
+- At the crossing of fast transistors with high passives, 60 mV fires after ln_en, because the low-power window follows the transistors and the supply but not the MIM capacitance (signoff/pending).
+- A larger part of a 60 mV or 100 mV decision's energy goes to Cr1 when extracted than on the schematic, because the outputs' wiring halves the low-power gain. Narrower output wiring would let Cr1 shrink.

@@ -8,7 +8,7 @@ westfold-sar is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 for m
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V; the comparator's FIA supply is tied to vdd inside the macro |
 | vref | input | 1.2 V reference, the arrays' high level; its current counts in the power figure |
-| vinp, vinn | analog input | 2.4·Ct/(Ct+Cp) Vpp differential full scale around 0.9 V, where Cp is the top plate's parasitic (about 2% of Ct) |
+| vinp, vinn | analog input | 2.4·Ct/(Ct+Cp) Vpp differential full scale around 0.9 V, where Cp is the top plate's parasitic |
 | clk | input | 1 MHz, 30% duty; high tracks, the falling edge holds the input and starts a conversion |
 | pd | input | high powers down: no static current, logic held in reset, clock gated at the input |
 | trim4 to trim0 | input | comparator offset trim, offset binary, code 16 in the middle |
@@ -27,7 +27,9 @@ A low-power decision takes 4 to 12 ns and a low-noise one 19 to 44 ns, from fast
 
 The sampling switches charge their boost capacitors during each hold phase, so the first conversion after power-up is not valid: clock the macro once before the first sample. After power-down the bias of the delay generator and the boost charge come back within the first clock, and the first conversion 1 us after pd falls is within the wake row's limit.
 
-No block has a feedback amplifier or a self-biased loop. The comparator is a clocked dynamic circuit, the delay generator's bias is a poly resistor into a diode-connected nfet with no loop around it, the sampling switches are bootstrapped by switched capacitors, and the arrays are driven by inverters. No stability or start-up run therefore applies; the wake row shows the bias coming back after power-down.
+No block has a feedback amplifier or a self-biased loop. The comparator is a clocked dynamic circuit, the delay generator's biases are poly resistors into diode-connected nfets and a replica stack of a diode-connected pfet over a diode-connected nfet, with no loop around any of them, the sampling switches are bootstrapped by switched capacitors, and the arrays are driven by inverters. No stability or start-up run therefore applies; the wake row shows the bias coming back after power-down.
+
+The top-plate parasitic Cp is sampled with the input but takes no part in the array's moves, so every move reaches the comparator scaled by Ct/(Ct+Cp) and the conversion gain rises by (Ct+Cp)/Ct. A sine fit of the 16 codes of the convert bench at typical (`signoff sim signoff/adc.toml convert --corner typical` on commit 49b58d5, the codes of the CI run) gives an amplitude of 470.42 codes against 456.36 for the -1 dBFS input at 2.4 Vpp full scale, a gain error of +3.1%, so the full scale is 2.33 Vpp. Cp is therefore about 3.1% of Ct, within the 5% that keeps a -1 dBFS sine from clipping.
 
 ## Trim
 
@@ -39,7 +41,7 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 
 | Figure | Limit | Typical | Slow | Fast | From |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted |
+| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted |
 | SNDR, 4096-point -1 dBFS sine (dB) | at least 56, 59 stretch | 60.98 | 60.95 | 61.10 | model |
 | Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.0 | 38.3 | 62.0 | extracted |
 | First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted |
@@ -49,6 +51,8 @@ Every figure below was printed by the sign-off run of `.ci/run` on a clean clone
 | Preamplifier energy, 100 mV over 0.5 mV, comparator sign-off | at most 0.45 | 0.521 (unmet) | 0.769 (unmet) | 0.538 (unmet) | extracted |
 | Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 21.7 | 43.7 (unmet) | 18.8 | extracted |
 | Low-noise input noise at 70 C, estimate from .noise (mV rms) | at most 0.6 at slow | | 0.115 | | extracted |
+
+The 16-conversion ENOB is a functional check, not a dynamic figure. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at slow and fast. The model's SNDR is the dynamic figure. A 64-conversion transistor run at typical (`make spectrum`) is the transistor-level dynamic check; it has not been made yet.
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the FIA is linearised at its mid-integration operating point with .noise and the noise density is integrated over the low-noise integration time.
 
@@ -73,9 +77,9 @@ The trim weight rises by 9.3% at 1.62 V against 1.8 V (comparator trim sweep on 
 
 | Block | Power at typical, 1 MS/s (uW) | From |
 | --- | --- | --- |
-| Comparator, FIA and latch | 16.0 | comparator conversion testbench, schematic with estimated wire loads |
+| Comparator, FIA and latch | 27.6 (10.5 pJ from vdd_fia and 17.1 pJ from vdd a conversion) | comparator conversion testbench at typical with the extracted netlist of the comparator sign-off in place of the schematic (16.0 on the schematic) |
 | Delay generator with its bias | 4.7 | delay generator testbench, schematic |
-| Logic, array drivers, vref, sampling switches and the comparator's wiring | 26.3 | the rest of the convert bench's 47.0 uW |
+| Logic, array drivers, vref and sampling switches | 14.7 | the rest of the convert bench's 47.0 uW |
 | Whole ADC | 47.0 | CI, convert, extracted comparator |
 
 ## Area

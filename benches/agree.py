@@ -21,7 +21,11 @@ FIRST_FALL = 0.3e-6
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 SEQUENCE = ROOT / "tests/cases/agree_sequence.txt"
 
-GAIN_DECK = """* array gain at this corner
+# Top-plate levels at which move 3 starts in the gain run; its step of about 73 mV ends each run halfway to the next
+GAIN_LEVELS = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30, 1.45, 1.60)
+GAIN_MOVE = 3
+
+GAIN_DECK = """* array gain and top-plate parasitic at this corner, over the top plate's swing
 .include "{header}"
 .include "{cells}"
 vsupply vdd 0 {vdd}
@@ -37,7 +41,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xtgate_p vin top_p track track_b vdd vss tgate
 xtgate_n vin top_n track track_b vdd vss tgate
-xdac_p top_p vref vss move low low low low low low low low high high high high high high high high high low cdac
+xdac_p top_p vref vss {moves} high high high high high high high high high low cdac
 xdac_n top_n vref vss low low low low low low low low low high high high high high high high high high low cdac
 xcomparator top_p top_n low low low low high low low low low outp outn valid vmid vdd vdd vss comparator
 xdelay low low ln_en trig vmid vdd vss delay_gen
@@ -46,11 +50,15 @@ coutn outn 0 20f
 cvalid valid 0 40f
 .option klu bypass=1
 .control
+foreach level {levels}
+alter vinput dc = $level
+echo "gain_run $level"
 tran 1n 200n
 meas tran before find v(top_p) at=95n
 meas tran after find v(top_p) at=195n
-let step_v = before - after
-print step_v
+print before after
+destroy all
+end
 .endc
 .end
 """
@@ -89,18 +97,45 @@ def printed(text, name):
     raise measure.MeasureError(f"ngspice printed no {name}")
 
 
+def gain_steps(text):
+    """Top-plate level before and after move GAIN_MOVE in each gain run, in the order of GAIN_LEVELS."""
+    runs, current = [], None
+    for line in text.split("\n"):
+        words = line.replace("=", " = ").split()
+        if len(words) == 2 and words[0] == "gain_run":
+            current = {}
+            runs.append(current)
+        elif current is not None and len(words) >= 3 and words[0] in ("before", "after") and words[1] == "=":
+            current[words[0]] = float(words[2])
+    if len(runs) != len(GAIN_LEVELS) or any(set(run) != {"before", "after"} for run in runs):
+        raise measure.MeasureError(f"the gain runs printed {len(runs)} of {len(GAIN_LEVELS)} before-and-after pairs")
+    return [(run["before"], run["after"]) for run in runs]
+
+
 def array_parasitic(folder, header, cells, vdd, vref, bench="agree"):
-    """Capacitance of each array group from the netlist, and the top-plate parasitic from the step of move 1 in a block run."""
-    text = run(GAIN_DECK.format(header=header, cells=cells, vdd=vdd, vref=vref), folder, "gain", bench)
-    step = printed(text, "step_v")
+    """Capacitance of each array group from the netlist, and the top plate's parasitic over its swing from block runs.
+
+    Each run tracks one level, then moves group A3 by vref: C_p = C_A3*vref/step - C_array holds at the middle of
+    the step. Returns the groups, the middle levels and C_p at each.
+    """
+    moves = " ".join("move" if index == GAIN_MOVE else "low" for index in range(1, 10))
+    text = run(GAIN_DECK.format(header=header, cells=cells, vdd=vdd, vref=vref, moves=moves,
+                                levels=" ".join(f"{level:.2f}" for level in GAIN_LEVELS)), folder, "gain", bench)
     groups, _ = netlist.array_groups(Path(cells).read_text(), corner_cap=os.environ.get("SIGNOFF_CAP", "nom"))
     array = sum(groups.values())
-    parasitic = groups["sw_a1"] * vref / step - array
+    levels, parasitic = [], []
+    for before, after in gain_steps(text):
+        step = before - after
+        if step <= 0:
+            raise measure.MeasureError(f"move {GAIN_MOVE} from {before:.3f} V gives a step of {step * 1e3:.2f} mV, which is no move")
+        levels.append((before + after) / 2)
+        parasitic.append(groups[f"sw_a{GAIN_MOVE}"] * vref / step - array)
+        print(f"top_parasitic_ff_at_{levels[-1]:.2f}_v = {parasitic[-1] * 1e15:.1f}")
     print(f"array_ff = {array * 1e15:.1f}")
-    print(f"top_parasitic_ff = {parasitic * 1e15:.1f}")
-    if not 0 <= parasitic < 0.5 * array:
-        raise measure.MeasureError(f"the gain run gives a top-plate parasitic of {parasitic * 1e15:.1f} fF, which is no parasitic")
-    return groups, parasitic
+    print(f"top_parasitic_ff = {float(np.interp(adc.COMMON, levels, parasitic)) * 1e15:.1f}")
+    if not all(0 <= value < 0.5 * array for value in parasitic) or not all(np.diff(levels) > 0):
+        raise measure.MeasureError("the gain runs give a top-plate parasitic that is no parasitic")
+    return groups, levels, parasitic
 
 
 def segment_inputs(segment):
@@ -132,8 +167,8 @@ def main():
     inputs = segment_inputs(segment)
 
     # Measure the array's gain in a block run
-    groups, parasitic = array_parasitic(folder, header, cells, vdd, vref)
-    side = netlist.side_from_groups(groups, parasitic)
+    groups, levels, parasitic = array_parasitic(folder, header, cells, vdd, vref)
+    side = netlist.side_from_groups(groups, parasitic, levels)
 
     # Convert the segment on transistors
     deck = ADC_DECK.format(segment=segment, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",

@@ -40,17 +40,18 @@ def main(folder):
         mode_switch = first_rise(time, ln_en, half, rise, end)
         # The latch fires on detection and opens the reservoirs at once, so a decision stays in low-power
         # mode when fire comes before ln_en, whenever valid follows.
+        # A latch that never fires in the window decided nothing by itself: no self-fire, and no margin
         latched = first_rise(time, fire, half, rise, end)
-        if latched == float("inf"):
-            raise measure.MeasureError(f"the latch never fired in the {name} window")
         # Read the sign as valid rises, because start drops and the comparator resets soon after
         at = time.searchsorted(decided)
         correct = (outp[at] > outn[at]) == (volts > 0)
         energies[name] = measure.energy(time, fia, vdd, begin, end)
         fired[name] = latched < mode_switch
-        margins[name] = mode_switch - latched
+        margins[name] = mode_switch - latched if latched < end else float("-inf")
         print(f"decision_ns_{name} = {(decided - rise) * 1e9:.3f}")
-        print(f"fire_ns_{name} = {(latched - rise) * 1e9:.3f}")
+        print(f"latch_fired_{name} = {int(latched < end)}")
+        if latched < end:
+            print(f"fire_ns_{name} = {(latched - rise) * 1e9:.3f}")
         print(f"self_fired_{name} = {int(fired[name])}")
         print(f"correct_{name} = {int(correct)}")
         print(f"energy_fj_{name} = {energies[name] * 1e15:.2f}")
@@ -59,7 +60,7 @@ def main(folder):
     # 25 mV input fires before it
     margin = min(margins["60mv"], margins["minus60mv"])
     quiet = not (fired["25mv"] or fired["minus25mv"])
-    print(f"trigger_margin_ns = {min(margin * 1e9, 99.0):.3f}")
+    print(f"trigger_margin_ns = {min(max(margin * 1e9, -99.0), 99.0):.3f}")
     print(f"trigger_in_window = {int(quiet and margin >= TRIGGER_MARGIN)}")
     print(f"ratio = {measure.energy_ratio(energies['100mv'], energies['0p5mv']):.4f}")
     rise = measure.crossing(time, start, half, DECISIONS[1][0])

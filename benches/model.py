@@ -17,7 +17,7 @@ import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import corner, netlist  # noqa: E402
+from model import adc, corner, netlist  # noqa: E402
 
 SAMPLES = 4096
 CYCLES = 1279
@@ -170,8 +170,9 @@ def comparator_parameters(folder, header, cells, vdd, vref, temp):
                 noise_ln=noise_ln, noise_lp=noise_lp, decision_ln=decision_ln, decision_lp=decision_lp)
 
 
-def report(parameters, parasitic, units):
+def report(parameters, units):
     array = sum(count * unit for entries in units.values() for count, unit, _ in entries)
+    parasitic = float(np.interp(adc.COMMON, parameters.parasitic_levels, parameters.parasitic))
     sigma = max(sigma for entries in units.values() for _, _, sigma in entries)
     resistance = np.array(parameters.switch_resistance)
     print(f"unit_sigma_pct = {sigma * 100:.4f}")
@@ -199,17 +200,17 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     # Read the array and its parasitic
-    _, parasitic = agree.array_parasitic(folder, header, cells, vdd, vref, "model")
+    _, levels, parasitic = agree.array_parasitic(folder, header, cells, vdd, vref, "model")
     units = netlist.array_units(Path(cells).read_text(), corner_cap=os.environ.get("SIGNOFF_CAP", "nom"))
 
     # Measure the sampling switch and the comparator
     resistance = switch_resistance(folder, header, cells, vdd)
     measured = comparator_parameters(folder, header, cells, vdd, vref, temp)
     parameters = corner.Parameters.from_mapping(dict(
-        vref=vref, temp=temp, parasitic=parasitic, source_resistance=SOURCE_RESISTANCE,
+        vref=vref, temp=temp, parasitic_levels=levels, parasitic=parasitic, source_resistance=SOURCE_RESISTANCE,
         switch_levels=list(SWITCH_LEVELS), switch_resistance=[float(value) for value in resistance], **measured))
     (folder / "parameters.json").write_text(json.dumps(parameters.as_mapping(), indent=1) + "\n")
-    report(parameters, parasitic, units)
+    report(parameters, units)
 
     # Convert the sine over the low-power offsets
     offsets = sorted({*SWEEP, parameters.offset_lp})

@@ -156,7 +156,11 @@ class FrontEnd:
 
 
 def search(front_end, sigma):
-    """Code nearest one half of ones: a coarse bisection, then the full count around the crossing."""
+    """Code nearest one half of ones: a coarse bisection, then the full count on either side of the crossing.
+
+    The full count starts at the two codes that the coarse bisection left; where a full count falls on the
+    other side of one half than its coarse one, the count moves on one code in that direction.
+    """
     coarse = {code: front_end.share(code, sigma, COARSE_DECISIONS) for code in (0, 31)}
     if (coarse[0] - 0.5) * (coarse[31] - 0.5) > 0:
         raise measure.MeasureError(f"no code crosses one half: {coarse[0]:.2f} at code 0, {coarse[31]:.2f} at code 31")
@@ -170,8 +174,17 @@ def search(front_end, sigma):
         else:
             low = middle
 
-    # Count the full number of decisions at the crossing and its neighbours
-    shares = {code: front_end.share(code, sigma) for code in range(max(0, low - 1), min(31, high + 1) + 1)}
+    # Count the full number of decisions at the crossing, widening it while a count contradicts its coarse side
+    shares = {code: front_end.share(code, sigma) for code in (low, high)}
+    sign = 1 if rising else -1
+    while True:
+        below, above = min(shares), max(shares)
+        if below > 0 and sign * (shares[below] - 0.5) > 0:
+            shares[below - 1] = front_end.share(below - 1, sigma)
+        elif above < 31 and sign * (shares[above] - 0.5) < 0:
+            shares[above + 1] = front_end.share(above + 1, sigma)
+        else:
+            break
     return measure.pick_trim(shares), shares
 
 

@@ -13,17 +13,49 @@ DECISIONS = len(OUTPUT_WEIGHTS)
 SELF_TRIGGERED = 5
 
 
+# Common level of both top plates
+COMMON = 0.9
+
+
 @dataclass
 class Side:
-    """One array: capacitance of each A half, each B half, the LSB unit, and all that loads the top plate."""
+    """One array: capacitance of each A half, each B half, the LSB unit, and all that loads the top plate at COMMON.
+
+    levels and parasitic, when given, hold the top plate's parasitic capacitance measured at rising top-plate levels;
+    without them the parasitic is the constant total minus the array.
+    """
 
     a_halves: tuple
     b_halves: tuple
     lsb: float
     total: float
+    levels: tuple = ()
+    parasitic: tuple = ()
+
+    def __post_init__(self):
+        if len(self.levels) != len(self.parasitic) or len(self.levels) == 1:
+            raise ValueError("a parasitic curve needs at least two levels, each with its capacitance")
+        if self.levels:
+            # Charge of the top node, F(v) = C_array*v + integral of C_p from COMMON to v, on a 1 mV grid
+            self._grid = np.arange(COMMON - 2.0, COMMON + 2.0, 1e-3)
+            parasitic = np.interp(self._grid, self.levels, self.parasitic)
+            array = self.total - float(np.interp(COMMON, self.levels, self.parasitic))
+            charge = np.concatenate(([0.0], np.cumsum((parasitic[1:] + parasitic[:-1]) / 2 * np.diff(self._grid))))
+            self._charge = array * self._grid + charge - np.interp(COMMON, self._grid, charge)
 
     def step(self, capacitance, vref):
         return capacitance * vref / self.total
+
+    def moved(self, level, capacitance, vref):
+        """Top-plate level after a group of `capacitance` takes capacitance*vref of charge off the top node.
+
+        The top node's charge, C_array*v plus the integral of C_p, is what the move conserves less that charge,
+        so a parasitic that rises with v shortens the moves at that level.
+        """
+        if not self.levels:
+            return level - self.step(capacitance, vref)
+        held = np.interp(level, self._grid, self._charge)
+        return float(np.interp(held - capacitance * vref, self._charge, self._grid))
 
 
 def ideal_side(unit=4.5e-15, parasitic=0.0):
@@ -62,25 +94,25 @@ class Comparator:
 
 
 def convert(difference, positive, negative, vref=1.2, comparator=None):
-    """Code of one conversion of a differential input held on the top plates."""
+    """Code of one conversion of a differential input held on the top plates around COMMON."""
     comparator = comparator or Comparator()
-    top_p, top_n = difference / 2, -difference / 2
+    top_p, top_n = COMMON + difference / 2, COMMON - difference / 2
     code = 0
     for decision in range(DECISIONS):
         higher = comparator.decide(top_p - top_n, decision)
         code += OUTPUT_WEIGHTS[decision] * higher
         if decision < len(HALF_UNITS):
             if higher:
-                top_p -= positive.step(positive.a_halves[decision], vref)
-                top_n += negative.step(negative.b_halves[decision], vref)
+                top_p = positive.moved(top_p, positive.a_halves[decision], vref)
+                top_n = negative.moved(top_n, -negative.b_halves[decision], vref)
             else:
-                top_n -= negative.step(negative.a_halves[decision], vref)
-                top_p += positive.step(positive.b_halves[decision], vref)
+                top_n = negative.moved(top_n, negative.a_halves[decision], vref)
+                top_p = positive.moved(top_p, -positive.b_halves[decision], vref)
         elif decision == len(HALF_UNITS):
             if higher:
-                top_p -= positive.step(positive.lsb, vref)
+                top_p = positive.moved(top_p, positive.lsb, vref)
             else:
-                top_n -= negative.step(negative.lsb, vref)
+                top_n = negative.moved(top_n, negative.lsb, vref)
     return code
 
 

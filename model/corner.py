@@ -8,7 +8,7 @@ import numpy as np
 from . import adc, netlist
 
 TRIGGERS = ("trigger_high", "trigger_low")
-TABLES = ("switch_levels", "switch_resistance")
+TABLES = ("parasitic_levels", "parasitic", "switch_levels", "switch_resistance")
 
 
 class ParameterError(ValueError):
@@ -21,7 +21,8 @@ class Parameters:
 
     vref: float
     temp: float
-    parasitic: float
+    parasitic_levels: tuple
+    parasitic: tuple
     source_resistance: float
     switch_levels: tuple
     switch_resistance: tuple
@@ -59,7 +60,9 @@ class Parameters:
         rules = [
             (self.vref > 0, "vref must be positive"),
             (self.temp >= -273.15, "temp lies below absolute zero"),
-            (self.parasitic >= 0, "parasitic must not be negative"),
+            (len(self.parasitic_levels) == len(self.parasitic), "parasitic_levels and parasitic differ in length"),
+            (all(np.diff(self.parasitic_levels) > 0), "parasitic_levels must rise"),
+            (min(self.parasitic) >= 0, "parasitic must not be negative"),
             (self.source_resistance >= 0, "source_resistance must not be negative"),
             (len(self.switch_levels) == len(self.switch_resistance), "switch_levels and switch_resistance differ in length"),
             (all(np.diff(self.switch_levels) > 0), "switch_levels must rise"),
@@ -97,11 +100,11 @@ class Record:
         return self.low_noise * parameters.decision_ln + (adc.DECISIONS - self.low_noise) * parameters.decision_lp
 
 
-def drawn_side(units, parasitic, rng):
-    """One array with every unit drawn on its own from the kit's matching figure."""
+def drawn_side(units, parasitic, rng, levels=None):
+    """One array with every unit drawn on its own from the kit's matching figure, and the top plate's parasitic (at levels, if given)."""
     groups = {key: sum(float(np.sum(unit * (1 + sigma * rng.standard_normal(count)))) for count, unit, sigma in entries)
               for key, entries in units.items()}
-    return netlist.side_from_groups(groups, parasitic)
+    return netlist.side_from_groups(groups, parasitic, levels)
 
 
 def sine_record(parameters, units, count, cycles, amplitude, rate, seed=1, offset_lp=None):
@@ -110,7 +113,7 @@ def sine_record(parameters, units, count, cycles, amplitude, rate, seed=1, offse
     Every part draws from its own fixed-seed generator, so a sweep of one parameter sees the same arrays and noise.
     """
     mismatch, thermal, decisions = (np.random.default_rng([seed, part]) for part in range(3))
-    positive, negative = drawn_side(units, parameters.parasitic, mismatch), drawn_side(units, parameters.parasitic, mismatch)
+    positive, negative = (drawn_side(units, parameters.parasitic, mismatch, parameters.parasitic_levels) for _ in range(2))
     switch = adc.Switch(parameters.switch_levels, parameters.switch_resistance, parameters.source_resistance)
 
     # Sample both inputs on their top plates

@@ -4,7 +4,9 @@ import os
 import re
 from pathlib import Path
 
-from .adc import HALF_UNITS, Side
+import numpy as np
+
+from .adc import COMMON, HALF_UNITS, Side
 
 CAPACITOR = "cap_mim_m3_1"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
@@ -132,11 +134,15 @@ def array_units(text, name="cdac", corner_cap="nom", pdk_root=None):
     return units
 
 
-def side_from_groups(groups, parasitic):
+def side_from_groups(groups, parasitic, levels=None):
+    """One array from its groups; parasitic is the top plate's constant parasitic, or its capacitance at each of levels."""
     try:
         a_halves = tuple(groups[f"sw_a{index}"] for index in range(1, len(HALF_UNITS) + 1))
         b_halves = tuple(groups[f"sw_b{index}"] for index in range(1, len(HALF_UNITS) + 1))
         lsb = groups["sw_l"]
     except KeyError as error:
         raise NetlistError(f"the array has no group driven from {error}") from None
-    return Side(a_halves, b_halves, lsb, sum(groups.values()) + parasitic)
+    if levels is None:
+        return Side(a_halves, b_halves, lsb, sum(groups.values()) + parasitic)
+    at_common = float(np.interp(COMMON, levels, parasitic))
+    return Side(a_halves, b_halves, lsb, sum(groups.values()) + at_common, tuple(levels), tuple(parasitic))

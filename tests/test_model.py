@@ -50,6 +50,26 @@ def test_parasitic_scales_the_gain():
     assert adc.convert(400.5 / 1.05 * LSB, side, side) == 912
 
 
+def test_flat_parasitic_curve_is_a_constant_parasitic():
+    constant = adc.ideal_side(parasitic=60e-15)
+    ideal = adc.ideal_side()
+    curve = adc.Side(ideal.a_halves, ideal.b_halves, ideal.lsb, constant.total, (0.3, 0.9, 1.5), (60e-15, 60e-15, 60e-15))
+    inputs = np.arange(-511.5, 511.5, 3.37) * LSB
+    assert np.array_equal(adc.convert_all(inputs, curve, curve), adc.convert_all(inputs, constant, constant))
+
+
+def test_rising_parasitic_moves_high_codes_outward():
+    # 26 fF more at 1.5 V than at the common level: the plate held at 1.5 V carries about 5.7 fC more, 1 LSB of charge
+    ideal = adc.ideal_side()
+    flat = adc.ideal_side(parasitic=58e-15)
+    rising = adc.Side(ideal.a_halves, ideal.b_halves, ideal.lsb, flat.total, (0.3, 0.9, 1.2, 1.5), (60e-15, 58e-15, 64e-15, 84e-15))
+    inputs = np.arange(-500.25, 500.25, 0.5) * LSB / (flat.total / (512 * 4.5e-15))
+    change = adc.convert_all(inputs, rising, rising) - adc.convert_all(inputs, flat, flat)
+    assert np.all(change[inputs > 0] >= 0) and np.all(change[inputs < 0] <= 0)
+    assert np.count_nonzero(change[inputs > 1.0]) > 50
+    assert not np.any(change[np.abs(inputs) < 0.3])
+
+
 
 def test_positive_offset_raises_the_codes_in_either_mode():
     side = adc.ideal_side()
@@ -138,7 +158,7 @@ def test_thermal_noise_is_kt_over_c():
 
 # Corner parameters
 
-PARAMETERS = dict(vref=1.2, temp=27.0, parasitic=40e-15, source_resistance=200.0, switch_levels=[0.3, 0.9, 1.5],
+PARAMETERS = dict(vref=1.2, temp=27.0, parasitic_levels=[0.3, 0.9, 1.5], parasitic=[41e-15, 40e-15, 52e-15], source_resistance=200.0, switch_levels=[0.3, 0.9, 1.5],
                   switch_resistance=[320.0, 325.0, 330.0], offset_ln=0.2e-3, offset_lp=-18e-3, trigger_high=80e-3,
                   trigger_low=80e-3, noise_ln=0.11e-3, noise_lp=0.13e-3, decision_ln=16e-9, decision_lp=5.7e-9)
 
@@ -150,7 +170,8 @@ def test_parameters_round_trip():
 
 
 @pytest.mark.parametrize("change", [
-    {"noise_ln": None}, {"offset_lp": "-18 mV"}, {"parasitic": math.nan}, {"decision_ln": math.inf}, {"vref": True},
+    {"noise_ln": None}, {"offset_lp": "-18 mV"}, {"parasitic": [41e-15, math.nan, 52e-15]}, {"parasitic": 40e-15},
+    {"parasitic": [41e-15, 40e-15]}, {"parasitic_levels": [0.3, 1.5, 0.9]}, {"parasitic": [41e-15, -1e-15, 52e-15]}, {"decision_ln": math.inf}, {"vref": True},
     {"switch_resistance": [320.0, 325.0]}, {"switch_levels": [0.3, 1.5, 0.9]}, {"switch_levels": 0.9}, {"noise_lp": -1e-4},
     {"trigger_low": -5e-3}, {"offset_ln": 0.8}, {"decision_lp": 2e-6}, {"stray": 1.0}])
 def test_missing_or_garbled_parameter_fails(change):
@@ -170,7 +191,7 @@ def ideal_units(sigma=0.0):
 
 
 def ideal_parameters(**changes):
-    values = dict(PARAMETERS, temp=-273.15, parasitic=0.0, source_resistance=0.0, switch_resistance=[0.0, 0.0, 0.0],
+    values = dict(PARAMETERS, temp=-273.15, parasitic=[0.0, 0.0, 0.0], source_resistance=0.0, switch_resistance=[0.0, 0.0, 0.0],
                   offset_ln=0.0, offset_lp=0.0, noise_ln=0.0, noise_lp=0.0)
     return corner.Parameters.from_mapping({**values, **changes})
 

@@ -38,3 +38,19 @@ Once the drawn comparator was extracted into the whole ADC, with its latch's inn
 | capture (whole ADC) | decisions against their residue | all 33 right | all 33 right | all 33 right |
 
 The whole ADC still converts every decision of the capture pairs right at each crossing. The energy ratio misses at every crossing, as at the sign-off corners, and the self-trigger misses at two of them; both stay in the project's open items (energy ratio, self-trigger level and crossing_slow_passives_low).
+
+## With the redesigned comparator
+
+After the FIA's reset, modes and low-power window were redesigned (comparator document), the energy and capture benches were run again at each crossing, outside CI, with the comparator extracted from the present drawing (`signoff sim benches/crossings/crossings.toml BENCH --corner NAME -j 1`), and the delay generator's testbench at each crossing section of corners.lib. The sampling switch did not change, so its figures above stand.
+
+| Bench | Figure | fast_low_supply | fast_passives_high | slow_passives_low |
+| --- | --- | --- | --- | --- |
+| energy | preamplifier energy, 100 mV over 0.5 mV (at most 0.45) | 0.2367 | 0.2174 | 0.2604 |
+| energy | latch fires at +60 and -60 mV, from start (ns) | 3.91, 4.06 | 4.29, 5.06 | 11.75, 12.35 |
+| delay generator | ln_en from start, T1 (ns) | 7.54 | 4.70 | 13.61 |
+| energy | 60 mV of either sign fires at least 1 ns before ln_en, 25 mV does not fire before it | yes | no (+60 mV under 0.5 ns before, -60 mV after) | yes |
+| energy | low-noise decision at 0.5 mV (ns) | 18.2 | 16.8 | 28.0 |
+| capture (whole ADC) | codes of +452 mV, -601 mV, -601 mV | 711, 246, 246 | 709, 250, 250 | 711, 247, 247 |
+| capture (whole ADC) | decisions against their residue | all right | all right | all right |
+
+The energy ratio holds at every crossing, and the self-trigger window at two of them. At fast transistors with high passives the MIM capacitance is high, which slows the FIA, but the low-power window follows only the transistors and the supply, so 60 mV fires too late there. That case stays in the project's open items as crossing_fast_passives_high. The former crossing_slow_passives_low item is met.

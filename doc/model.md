@@ -14,11 +14,15 @@ Every unit of both arrays is drawn on its own with a fixed seed:
 
     C_unit = C_u * (1 + sigma_u * z),   sigma_u = A_mim / sqrt(w_c * l_c),   w_c = W + dw,  l_c = L + dw
 
-A_mim is sw_mm_cmim (4.7e-3 um) in the kit's models_global.spice, and the form of sigma_u is the one that sky130_fd_pr__cap_mim_m3_1 uses in models_capacitors.spice (libs.tech/combined/continuous). C_u and dw come from the kit's parameters_cap file of the corner. Moving a group of capacitance C_g by vref moves its top plate by
+A_mim is sw_mm_cmim (4.7e-3 um) in the kit's models_global.spice, and the form of sigma_u is the one that sky130_fd_pr__cap_mim_m3_1 uses in models_capacitors.spice (libs.tech/combined/continuous). C_u and dw come from the kit's parameters_cap file of the corner. C_t is the sum of all drawn units (the dummy included) and C_p(v) is everything else on the top plate: the sampling switch's junctions, the wiring and the comparator's input. A move of a group of capacitance C_g by vref takes C_g * vref of charge off the top node, whose charge as a function of its level v is
+
+    Q(v) = C_t * v + integral of C_p(u) du from 0.9 V to v
+
+so the new level v' solves Q(v') = Q(v) - C_g * vref. With a constant C_p this is the familiar step
 
     dV = C_g * vref / (C_t + C_p)
 
-where C_t is the sum of all drawn units (the dummy included) and C_p is everything else on the top plate. The input full scale is therefore 2.4 * C_t / (C_t + C_p) Vpp.
+and the input full scale is 2.4 * C_t / (C_t + C_p) Vpp. C_p is not constant: above about 1.1 V the comparator's lvt input pair, whose drains and sources are joined to vmid in reset, begins to form a channel, and the top plate's parasitic rises from about 58.5 fF at 0.9 V to about 87 fF at 1.56 V at typical (agreement bench, gain runs). A plate sampled near the top of the range therefore holds more charge than a constant C_p would give it, and the codes near full scale lie up to about 1 LSB further from mid-scale. The model follows C_p(v) between the measured levels and holds it constant beyond them.
 
 In decisions 1 to 5 the comparator sees s = r + V_lp + n_lp for a residue r. It fires by itself upward when s > V_high and downward when s < -V_low. Otherwise, and in decisions 6 to 11 always, it decides low-noise at the forced trigger:
 
@@ -33,7 +37,7 @@ The bench measures every parameter at its corner, through $SIGNOFF_HEADER and $S
 | Parameter | Source |
 | --- | --- |
 | Unit counts, C_u, sigma_u | the cdac netlist and the kit's corner files |
-| C_p | step of move 1 in a block run of both tgates, both arrays and the comparator (the agreement bench's deck) |
+| C_p(v) | step of move 3 (32 units) in block runs of both tgates, both arrays, the comparator and the delay generator, each tracking one level from 0.40 to 1.60 V in 0.15 V steps, taken at the middle of its step (the agreement bench's gain deck) |
 | R_on(v) | tracking tgate at 0.3 to 1.5 V in 0.2 V steps, 1 mV across it, reltol 1e-5 |
 | n_ln | .noise at the FIA's mid-integration point, integrated from ln_en to trig (the noise deck) |
 | n_lp | the same deck held halfway to ln_en with ln_en low, integrated from start to ln_en |

@@ -254,11 +254,11 @@ set bottom [build_stack 0.0 {
     {channel g {fire start latch_b sense_a sense_b latch_a {outp_first outn_first} {outp_mid outn_mid}}}
     {row logic1_n n up 1.0}
     {channel n {vss {detected_s1 detected_s2 outp_first outn_first reset} {detected outp_mid outn_mid reset_b}
-        {outp outn run_s rest_s2} {undecided_s fire_s resting} {cr1_on go_p} {valid low_noise_b rest_s1}
+        {outp outn run_s rest_s2} {undecided_s fire_s resting run_s2} {cr1_on go_p} {valid low_noise_b rest_s1}
         {run_b decided undecided go_b start_b} {run valid_b low_noise} fire vdd}}
     {row logic2_p p down 2.0}
     {channel g2 {{start fire valid_b trig} {run lp_en reset_b} {outp_first outn_first low_noise cr1_on}
-        {run_b detected} {decided low_noise_b resting} {undecided go_b ln_en} start_b}}
+        {run_b detected} {decided low_noise_b resting reset} {undecided go_b ln_en} start_b}}
     {row logic2_n n up 1.0}
     {channel n2 {vss {low_noise_s reset} {cr1_on go_n} {valid low_noise_b reset_b} {run_b decided undecided go_b resting}
         {run valid_b low_noise start_b} fire {trim0_b trim1_b trim2_b trim3_b trim4_b} vdd}}
@@ -361,7 +361,9 @@ tap -10.2 logic1_n vss
 tap 10.2 logic1_n vss
 
 # Draw the second logic row pair
-# The reset gate (a NOR3 of start, cr1_on and low_noise, then two inverters) fills the left end.
+# The reset gate (a NOR3 of start, cr1_on and low_noise, then two inverters) fills the left end, and
+# run is a NOR3 of start_b, fire and reset, so Cr1 connects only once the reset has let go. The reset
+# input, which arrives last, is nearest run.
 foreach gate {
     {-13.5  2 {vdd reset} {reset_b}        1 {vss reset} {reset_b}}
     {-12.5  2 {vdd reset_b} {resting}      1 {vss reset_b} {resting}}
@@ -369,10 +371,11 @@ foreach gate {
     {-10.5  1 {rest_s2 rest_s1} {cr1_on}   0.42 {vss resting} {cr1_on}}
     {-9.5   2 {start_b vdd} {start}        1 {start_b vss} {start}}
     {-8.5   2 {cr1_on vdd} {run_b}         1 {cr1_on vss} {run_b}}
-    {-7.5   1 {rest_s1 vdd} {start}        0.42 {resting vss} {start}}
+    {-7.5   1 {rest_s1 vdd} {start}        1 {resting vss} {start}}
+    {-6.5   2 {run_s run_s2} {fire}        0.42 {vss run} {fire}}
     {-5.5   2 {run_b vdd} {run}            1 {run_b vss} {run}}
-    {-4.5   0.84 {run run_s} {fire}        0.42 {run vss} {fire}}
-    {-3.5   0.84 {run_s vdd} {start_b}     0.42 {vss run} {start_b}}
+    {-4.5   2 {run run_s2} {reset}         0.42 {run vss} {reset}}
+    {-3.5   2 {run_s vdd} {start_b}        0.42 {vss run} {start_b}}
     {-2.5   0.84 {decided vdd} {undecided} 0.42 {decided vss} {undecided}}
     {-1.5   0.84 {valid_b vdd} {decided}   0.42 {valid_b vss} {decided}}
     {-0.5   0.84 {vdd undecided_s} {outp_first} 0.42 {vss undecided} {outp_first}}
@@ -462,6 +465,7 @@ vertical resting -9.0 {n g2 n2}
 vertical reset_b -11.1 {t n g2 n2}
 vertical run_b -11.8 {t g2}
 vertical reset -12.5 {b n n2 gt}
+vertical reset -6.8 {g2 n2}
 vertical low_noise 10.4 {b n n2}
 vertical low_noise_b 11.1 {t n g2 n2}
 vertical fire -3.72 {g g2}

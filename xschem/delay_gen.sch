@@ -337,7 +337,7 @@ C {devices/lab_pin.sym} 220 860 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {switch, minimum} 260 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 860 0 0 {name=MS1
 L=0.8
-W=1.26
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 640 830 0 0 {name=l71 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 600 860 0 1 {name=l72 sig_type=std_logic lab=nrep}
 C {devices/lab_pin.sym} 640 890 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 860 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {starved, 3 x replica current, tracking part of T1} 680 900 0 0 0.2 0.2 {}
+T {starved, 2.86 x replica current, tracking part of T1} 680 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 860 0 0 {name=MF1P
 L=0.5
 W=0.42

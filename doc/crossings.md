@@ -54,3 +54,5 @@ After the FIA's reset, modes and low-power window were redesigned (comparator do
 | capture (whole ADC) | decisions against their residue | all right | all right | all right |
 
 The energy ratio holds at every crossing, and the self-trigger window at two of them. At fast transistors with high passives the MIM capacitance is high, which slows the FIA, but the low-power window follows only the transistors and the supply, so 60 mV fires too late there. That case stays in the project's open items as crossing_fast_passives_high. The former crossing_slow_passives_low item is met.
+
+Probed runs of the same energy deck at this crossing, outside CI (the sign-off deck with the comparator's internal nodes saved), show why the detection is slow there. Each detection device pulls its sense node down only to the other FIA output, and at 60 mV the falling output stays near vmid (0.93 V at this crossing), so the detection NAND sees a low of about 1.05 V at a 1.98 V supply and its output takes about 2 ns to rise before fire. The margin also depends on the edge of start: with a netlist of the start driver's hd cells that carries junction areas and perimeters, the falling output dips 80 mV further and 60 mV fires at 2.78 and 2.86 ns, 1.6 ns before ln_en. The sign-off benches drive start from the kit's cell netlists, which carry no parasitics, and the open item stands on those.

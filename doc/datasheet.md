@@ -33,7 +33,7 @@ The top-plate parasitic Cp is sampled with the input but takes no part in the ar
 
 ## Trim
 
-The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.92 mV over a range of about +14.7 to -13.7 mV (comparator trim sweep on the schematic). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
+The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.89 mV (steps of 0.867 to 0.916 mV, monotonic) over a range of +14.26 to -13.35 mV (comparator trim sweep on the present schematic, `python3 comparator_trim.py` in benches/blocks). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
 
 ## Performance
 
@@ -69,7 +69,7 @@ Sixteen fixed-seed mismatch samples at typical, trimmed at 27 C and 1.8 V, re-me
 
 The low-power offset is the middle of the two self-trigger levels. The drawn comparator's wiring has raised both levels and made them unequal, so its low-power offset is larger than the schematic's (7.03 mV at most), but it stays inside the redundancy.
 
-The trim weight rises by 9.3% at 1.62 V against 1.8 V (comparator trim sweep on the present schematic), so the largest correction of the 16 samples, 6.41 mV, drifts by 0.60 mV over supply, and with half a step the trimmed offset stays within 1.06 mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
+The trim weight rises by 8.1% at 1.62 V and falls by 7.2% at 1.98 V against 1.8 V, and moves by +2.3% and -2.3% at 0 and 70 C (the same trim sweep). The largest correction of the 16 samples, TRIM_LARGEST mV, therefore drifts by at most TRIM_DRIFT mV over supply, and with half a step the trimmed offset stays within TRIM_BOUND mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
 
 ![Offset against trim code](plots/trim_offset.png)
 
@@ -77,8 +77,8 @@ The trim weight rises by 9.3% at 1.62 V against 1.8 V (comparator trim sweep on 
 
 | Block | Power at typical, 1 MS/s (uW) | From |
 | --- | --- | --- |
-| Comparator, FIA and latch | 27.6 (10.5 pJ from vdd_fia and 17.1 pJ from vdd a conversion) | comparator conversion testbench at typical with the extracted netlist of the comparator sign-off in place of the schematic (16.0 on the schematic) |
-| Delay generator with its bias | 4.7 | delay generator testbench, schematic |
+| Comparator, FIA and latch | 27.2 (8.6 pJ from vdd_fia and 18.6 pJ from vdd a conversion) | comparator conversion testbench (`ngspice -b comparator_tb.sp` in benches/blocks) at typical with the extracted netlist of the comparator sign-off in place of the schematic (16.7 on the schematic) |
+| Delay generator with its bias | 9.6 (5.33 uA over eleven pulses in 1 us) | delay generator testbench (benches/blocks/delay_gen_tb.sh), schematic |
 | Logic, array drivers, vref and sampling switches | 14.7 | the rest of the convert bench's 47.0 uW |
 | Whole ADC | 47.0 | CI, convert, extracted comparator |
 
@@ -86,7 +86,7 @@ The trim weight rises by 9.3% at 1.62 V against 1.8 V (comparator trim sweep on 
 
 | Block | Area (um2) | From |
 | --- | --- | --- |
-| Comparator with its trim | 3,388.5 (30.9 x 109.7 um) | drawn, lvs check of the comparator sign-off |
+| Comparator with its trim | 3,429.0 (30.9 x 110.97 um) | drawn, lvs check of the comparator sign-off |
 | Both arrays with their drivers | about 20,000 | plan estimate, not drawn |
 | Logic | about 6,000 | plan estimate; the stock flow places and routes it, but its die is not reported here |
 | Sampling switches and delay generator | about 1,500 | plan estimate, not drawn |

@@ -23,35 +23,41 @@ vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
 
 The datasheet (doc/datasheet.md) gives the ports, the timing, every figure by corner, the offsets before and after trim, power by block and area.
 
-The whole ADC is simulated with every block as transistors: the comparator from its drawing (Magic's extraction, capacitance only), the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The drawn comparator is also judged on its own (signoff/comparator.toml). The SNDR comes from the behavioural model with parameters from block runs of the same netlists at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 3945d2b, with the bench named after the comma.
+The whole ADC is simulated with every block as transistors: the comparator from its drawing (Magic's extraction, capacitance only), the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The drawn comparator is also judged on its own (signoff/comparator.toml). The SNDR comes from the behavioural model with parameters from block runs of the same netlists at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 78e5115, with the bench named after the comma.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted comparator | CI, convert |
-| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.04 | 38.29 | 62.00 | extracted comparator | CI, convert |
+| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 10.228 | 9.966 | 10.033 | extracted comparator | CI, convert |
+| SNDR and ENOB, -1 dBFS coherent sine, 64 conversions (dB, bits) | | 60.42 dB, 9.744 bits | | | extracted comparator | make spectrum, outside CI |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 50.96 | 38.90 | 70.48 | extracted comparator | CI, convert |
 | First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted comparator | CI, wake |
-| Power-down current, clock running (uA) | at most 2 at fast | | | 0.701 | extracted comparator | CI, sleep |
-| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.354, 0.5, 0.0 | | | extracted comparator | CI, agree |
-| Decisions against their residue, +452 mV then -601 mV twice | none wrong | 0 (codes 711, 247, 247) | | | extracted comparator | CI, capture |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.515 | 0.792 | 0.537 | extracted comparator | CI, energy |
-| Preamplifier energy, 100 mV over 0.5 mV, comparator alone | at most 0.45 | 0.521 | 0.769 | 0.538 | extracted | CI, comparator sign-off |
-| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 21.7 | 43.7 | 18.8 | extracted comparator | CI, energy |
-| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.115 | | extracted comparator | CI, noise |
-| Low-noise offset before and after trim, worst of 16 samples, 0 and 70 C (mV) | at most 2 after | 6.41 before, 1.09 after | | | extracted comparator | CI, trim |
-| Low-power offset, worst of 16 samples, 0 and 70 C (mV) | inside 37.5 | 30.47, 19.92 | | | extracted comparator | CI, trim |
-| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.98 | 60.95 | 61.10 | model | CI, model |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.873 | extracted comparator | CI, sleep |
+| Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.612, 0.866, 0.5 | | | extracted comparator | CI, agree |
+| Decisions against their residue, +452 mV then -601 mV, and -601 mV twice | none wrong | 0 (codes 710, 248; 248, 248) | | | extracted comparator | CI, capture |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.2284 | 0.2264 | 0.2305 | extracted comparator | CI, energy |
+| Preamplifier energy, 100 mV over 0.5 mV, comparator alone | at most 0.45 | 0.2275 | 0.2256 | 0.2327 | extracted | CI, comparator sign-off |
+| FIA energy of a decision at 100 mV and 0.5 mV (fJ) | | 238, 1047 | 149, 660 | 360, 1548 | extracted | CI, comparator sign-off |
+| Self-trigger: 60 mV fires before ln_en by (ns), 25 mV does not fire before it | at least 1 | 2.30, yes | 4.35, yes | 1.62, yes | extracted | CI, comparator sign-off |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 17.3 | 29.1 | 14.6 | extracted comparator | CI, energy |
+| Low-noise input noise at 70 C, estimate (mV rms) | at most 0.6 at slow | | 0.104 | | extracted comparator | CI, noise |
+| Low-noise offset before and after trim, worst of 16 samples, 0 and 70 C (mV) | at most 2 after | 7.34 before, 1.09 after | | | extracted comparator | CI, trim |
+| Low-power offset, worst of 16 samples, 0 and 70 C (mV) | inside 37.5 | 7.32, 7.32 | | | extracted comparator | CI, trim |
+| Self-trigger levels of the 16 samples, 0 and 70 C (mV) | 25 to 60 | 34.3 to 54.8 | | | extracted comparator | CI, trim |
+| Model SNDR, worst over low-power offsets of +/-37.5 mV (dB) | at least 56, 59 stretch | 60.51 | 60.74 | 60.04 | model | CI, model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL and gates | CI, logic |
 | Stock flow: violations, setup and hold slack at slow and fast (ns) | 0, at least 0 | 0, 0.613, 0.271 | | | routed logic | CI, flow |
-| Comparator area (um2) | | 3388.5 | | | layout | CI, comparator sign-off |
+| Comparator area (um2) | | 3,429.0 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-The sign-off run of signoff/adc.toml ends SIGNOFF OPEN: every row is met except the energy ratio, because the comparator's wiring adds about 230 fJ to every decision and at slow the 100 mV input is not decided before low-noise mode begins. The drawn comparator is DRC clean in both decks and matches its schematic, and signoff/comparator.toml ends SIGNOFF OPEN on the same row. Four of the five planted faults are caught (the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and the drawn latch gates); the comparator's detection fault aims at the energy ratio, which fails without it, so it stays in as a listed miss. The self-trigger level, the simulation cost and the CI time are open too. Every open item, with its best figure and the attempts, is listed in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 3945d2b, with an empty HOME: CI run took 1885 s on 8 cores, and both sign-off configurations ended SIGNOFF OPEN. A second clean-clone run on commit 423640b, which sets the whole-ADC solver options once in the fixture, printed the same figures in 2,163 s, with every tool slower on the machine that time. Later commits change documents and signoff/pending only.
+Both sign-off configurations end SIGNOFF PASS: signoff/adc.toml meets every row at every corner, and the drawn comparator is DRC clean in both decks, matches its schematic and meets its energy and self-trigger rows at typical, slow and fast (signoff/comparator.toml). All five planted faults are caught: the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and detection gate, and the drawn latch gates. At the three crossing corners the energy ratio and the self-trigger window hold as well (crossing corners document). The project's own open items are the bootstrapped switch's device voltage at fast, the simulation cost and the CI time, listed with their best figures and attempts in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 78e5115, with an empty HOME: CI run took 2326 s on 8 cores, and both configurations ended SIGNOFF PASS. Later commits change documents and signoff/pending only.
 
 Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
 
-The 16-conversion ENOB checks function, not dynamic performance. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at slow and fast. The dynamic figure is the model's SNDR. `make spectrum` converts 64 samples of a -1 dBFS coherent sine at typical on transistors with the extracted comparator, as eight parts side by side, outside CI; that run has not been made yet.
+The 16-conversion ENOB checks function, not dynamic performance. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at all three corners here. The dynamic figures are the model's 4096-point SNDR and the 64-conversion transistor run. `make spectrum` converts 64 samples of a -1 dBFS coherent sine (29 cycles) at typical on transistors with the extracted comparator, as eight parts side by side, outside CI (about 20 minutes on 8 cores). On commit 78e5115 it gave an SNDR of 60.42 dB (9.744 bits), the tone at -0.763 dBFS and the largest spur, the third harmonic aliased to 359.4 kHz, at -67.97 dBFS; the model gives 60.51 dB at typical for its 4096-point record. The plot is in the datasheet.
 
 The comparator's noise is an estimate from .noise at the FIA's mid-integration operating point, integrated over the low-noise integration time, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The top plate's parasitic rises from 58.6 fF at 0.9 V to 86.7 fF at 1.56 V at typical, because the comparator's lvt input pair, joined to vmid in reset, begins to conduct under a high top plate. Codes near full scale therefore lie up to about 1 LSB further from mid-scale, and the model follows the measured curve (model document).
 
 ## Getting started
 
@@ -69,7 +75,7 @@ Run the measurement, model and logic tests (the command that CI runs):
 make test
 ```
 
-Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 1,885 s (31 minutes), most of it the whole-ADC transients (the two halves of the sine at each corner, four agreement segments and the wake runs) and the 32 trim runs; a machine with fewer cores will take proportionally longer.
+Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 2,326 s (39 minutes), most of it the whole-ADC transients (the two halves of the sine at each corner, four agreement segments and the wake runs) and the 32 trim runs; a machine with fewer cores will take proportionally longer.
 
 ## Blocks
 

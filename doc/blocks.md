@@ -4,12 +4,12 @@ These are the three analog leaf cells around the comparator. Each is an xschem s
 
 ## Delay generator
 
-The delay generator raises ln_en T1 after the rising start and trig T2 after it, and gives the comparator vmid, the level to which the FIA's nodes are joined in reset. T1 closes the low-power window, so it must follow the FIA, whose current is set by the stack of a pfet_01v8 and an nfet_01v8_lvt threshold across the supply and collapses at the slow corner. T1 is therefore built without the poly resistor. Its first stage is starved by three times the current of a replica of that stack (a pfet 0.42/2 diode over an lvt nfet 0.42/0.8 diode, 0.75 uA at typical, 0.16 uA at slow and 2.1 uA at fast), and its second stage is starved by an nfet at full gate drive into a 40 fF MOS capacitor, which compresses the spread. The two window stages that set T2 minus T1 are starved, as before, from the res_high_po bias (W 0.35 um, L 1400 um) into a diode-connected nfet. vmid is the top of a long nfet diode (1/10) near its zero-temperature-coefficient bias, fed through a second resistor leg of 690 um and tapped 10 um above the diode, with a 16 x 16 um MIM capacitor on it. Each stage has an unstarved pull-up, so a falling start resets every stage within about 2 ns, whatever point the discharge had reached.
+The delay generator raises ln_en T1 after the rising start and trig T2 after it, and gives the comparator vmid, the level to which the FIA's nodes are joined in reset. T1 closes the low-power window, so it must follow the FIA, whose current is set by the stack of a pfet_01v8 and an nfet_01v8_lvt threshold across the supply and collapses at the slow corner. T1 is therefore built without the poly resistor. Its first stage is starved by 2.86 times the current of a replica of that stack (a pfet 0.42/2 diode over an lvt nfet 0.42/0.8 diode, 0.75 uA at typical, 0.16 uA at slow and 2.1 uA at fast), and its second stage is starved by an nfet at full gate drive into a 40 fF MOS capacitor, which compresses the spread. The two window stages that set T2 minus T1 are starved, as before, from the res_high_po bias (W 0.35 um, L 1400 um) into a diode-connected nfet. vmid is the top of a long nfet diode (1/10) near its zero-temperature-coefficient bias, fed through a second resistor leg of 690 um and tapped 10 um above the diode, with a 16 x 16 um MIM capacitor on it. Each stage has an unstarved pull-up, so a falling start resets every stage within about 2 ns, whatever point the discharge had reached.
 
 | Device | Size (um) | Reason |
 | --- | --- | --- |
 | MRP, MRN | pfet 0.42 / 2, lvt nfet 0.42 / 0.8 | replica of the FIA's stack |
-| MS1 | lvt 1.26 / 0.8 | three times the replica current, the tracking part of T1 |
+| MS1 | lvt 1.2 / 0.8 | 2.86 times the replica current, the tracking part of T1; 1.2 rather than 1.26 um gives the comparator's reset the half nanosecond it takes at slow before the reservoir connects |
 | MS2, MC2 | 0.42 / 4 at vdd, MOS capacitor 2 / 2.5 | the rest of T1, without the resistor |
 | MS3, MS4 | 0.9 / 2 | set T2 minus T1 from the resistor bias |
 | R3A, R3B, MV | 690 um and 10 um of res_high_po, nfet 1 / 10 | vmid near 0.9 V at every corner |
@@ -18,13 +18,13 @@ The delay generator raises ln_en T1 after the rising start and trig T2 after it,
 
 When pd is high, a pfet in series with both resistor legs opens, nfets pull every bias gate and vmid to vss, the replica's top is held at vdd, and pdb holds the first stage's node high. The whole chain then sits in its reset state with ln_en and trig low, and no static current flows.
 
-The testbench (`sh delay_gen_tb.sh typical slow fast` in benches/blocks, at any section of corners.lib) drives start through 200 Ohm with 1 ns edges (40 ns, 3 ns and 40 ns pulses, eleven 30 ns pulses at 60 ns spacing, one in pd and one 1 us after pd falls), loads ln_en with 30 fF, trig with 20 fF and vmid with 5 fF, draws 4 fC packets of alternating sign from vmid as each decision ends, and measures vmid's source resistance with a 100 nA step. Its corners apply the passives' sections as well.
+The testbench (`sh delay_gen_tb.sh typical slow fast` in benches/blocks, at any section of corners.lib) drives start through 200 Ohm with 1 ns edges (40 ns, 3 ns and 40 ns pulses, eleven 30 ns pulses at 60 ns spacing, one in pd and one 1 us after pd falls), loads ln_en with 30 fF, trig with 20 fF and vmid with 5 fF, draws 4 fC packets of alternating sign from vmid as each decision ends, and measures vmid's source resistance with a 100 nA step. Its corners apply the passives' sections as well. The table was printed by it on the schematic of commit 78e5115.
 
 | Figure | Typical | Slow | Fast | Fast, 1.62 V | Fast, passives high | Slow, passives low |
 | --- | --- | --- | --- | --- | --- | --- |
-| T1 (ns) | 6.45 | 13.61 | 4.70 | 7.54 | 4.70 | 13.61 |
-| T2 (ns) | 13.71 | 22.64 | 12.04 | 14.68 | 14.41 | 20.70 |
-| T2 minus T1 (ns) | 7.27 | 9.04 | 7.34 | 7.13 | 9.71 | 7.10 |
+| T1 (ns) | 6.59 | 14.23 | 4.77 | 7.71 | 4.77 | 14.23 |
+| T2 (ns) | 13.85 | 23.26 | 12.09 | 14.84 | 14.46 | 21.33 |
+| T2 minus T1 (ns) | 7.26 | 9.04 | 7.32 | 7.13 | 9.69 | 7.10 |
 | ln_en, trig reset after start falls (ns) | 1.22, 1.49 | 1.86, 2.21 | 0.89, 1.09 | 1.17, 1.43 | 0.89, 1.09 | 1.86, 2.21 |
 | vmid while running (V) | 0.905 | 0.884 | 0.934 | 0.862 | 0.884 | 0.921 |
 | vmid ripple with the 4 fC packets (mV) | 11.9 | 10.4 | 13.7 | 13.5 | 10.5 | 13.6 |

@@ -25,7 +25,7 @@ In reset, transmission gates join fa, fb, head and tail to each other and head t
 
 The FIA's resets are driven by reset and reset_b, made from resting = not (start or cr1_on or low_noise), so they switch on only after every reservoir and load switch has opened. Normally a decision ends at fire, which has opened them already, and the reset follows start within three gates. A decision that start cuts short still resets cleanly.
 
-When start rises, run rises and Cr1 is switched across head and tail at once (low-power mode). Head jumps above the joined level and the tail below it, and the FIA integrates on its outputs. The charge that the outputs pass to the tail while they integrate is not lost: joining the nodes again in reset returns it, so vdd_fia only refills what the reservoirs delivered. Each detection device has its gate on one FIA output and its source on the other, so it discharges its own sense node once the FIA's differential output passes its threshold. With lp_en high, the NAND of the sense nodes fires the latch tail. Fire also ends run, which opens both reservoir switches and blocks low-noise mode, so a large input costs only part of Cr1's charge, and the latch resolves on the held outputs through the forced pair.
+When start rises, the joining gates let go first, and only then does run rise and switch Cr1 across head and tail (low-power mode): run is a NOR3 of start_b, fire and reset, so the reservoir never drives the FIA while its nodes are still joined (design failure note on the reservoir connected before the reset let go). Head jumps above the joined level and the tail below it, and the FIA integrates on its outputs. The charge that the outputs pass to the tail while they integrate is not lost: joining the nodes again in reset returns it, so vdd_fia only refills what the reservoirs delivered. Each detection device has its gate on one FIA output and its source on the other, so it discharges its own sense node once the FIA's differential output passes its threshold. With lp_en high, the NAND of the sense nodes fires the latch tail. Fire also ends run, which opens both reservoir switches and blocks low-noise mode, so a large input costs only part of Cr1's charge, and the latch resolves on the held outputs through the forced pair.
 
 If the latch has not fired when ln_en rises, Cr2 (freshly charged) joins Cr1, and each output joins its low-noise load node and load helper. Each trim group is steered statically to fa_load for a high bit and to fb_load for a low one, and one fixed unit always goes to fb_load, so the differential charge that the units take from the outputs is proportional to the code minus 16. trig then fires the latch, which opens the reservoirs as well.
 
@@ -40,7 +40,8 @@ Note that a detection device can pull its sense node down only to the lower outp
 | FIA pmos | pfet 16/0.18, 2 fingers | offset sigma; L 0.18 keeps head high at the fast corner |
 | FIA nmos | lvt nfet 8/0.8, 2 fingers | offset sigma; long and narrow it adds little input capacitance; lvt for headroom at 1.62 V |
 | joining gates | five transmission gates, nfet and pfet 0.42/0.15 | fa to fb, fa and fb to head, head to tail, head to vmid; a few fF settle well inside the reset, and fa and fb each see one gate to the other output and one to head |
-| reset gate | NOR3 of 1 um pfets over 0.42 um nfets, then two inverters of 2/1 um | the resets wait for every switch to open; reset drives the trim units' middle-node resets too |
+| reset gate | NOR3 of 1 um pfets over nfets of 1 um (start) and 0.42 um, then two inverters of 2/1 um | the resets wait for every switch to open; reset drives the trim units' middle-node resets too; the start nfet lets the reset go within a gate of start |
+| run gate | NOR3 of start_b, fire and reset: three 2 um pfets in series, reset's nearest run, over 0.42 um nfets | Cr1 connects only once the reset has let go, promptly at slow |
 | Cr1 | 14 um MIM, about 420 fF | low-power charge that fires 60 mV at least 1 ns before ln_en at every corner, extracted |
 | Cr2 | 16 um MIM, about 540 fF | low-noise charge |
 | low-noise load helpers | 7.5 um MIM, about 120 fF | four times the low-power load, and a trim weight that moves under 10% over the supply |
@@ -57,40 +58,40 @@ Note that a detection device can pull its sense node down only to the lower outp
 
 ## Results
 
-The energy bench below is the comparator sign-off's (`signoff sim signoff/comparator.toml energy --corner NAME`), on the extracted netlist with the delay generator's schematic; the trim bench and the noise bench are signoff/adc.toml's, on the same extraction. The block testbenches in benches/blocks simulate the schematic netlist unless a row says otherwise. The crossings are in the crossing corners document.
+The energy bench below is the comparator sign-off's (`signoff sim signoff/comparator.toml energy --corner NAME`), on the extracted netlist with the delay generator's schematic; the trim bench and the noise bench are signoff/adc.toml's, on the same extraction. Their figures come from the clean-clone CI run of commit 78e5115. The block testbenches in benches/blocks simulate the schematic netlist unless a row says otherwise. The crossings are in the crossing corners document.
 
 | Figure | Typical | Slow | Fast | Bench |
 | --- | --- | --- | --- | --- |
-| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45), extracted | 0.2276 | 0.2259 | 0.2351 | energy |
-| FIA energy at 100 mV, 0.5 mV, extracted (fJ) | 237, 1040 | 148, 656 | 362, 1538 | energy |
-| Latch fires at 100 mV, +60, -60 mV, from start, extracted (ns) | 2.55, 3.90, 3.96 | 5.32, 9.05, 9.41 | 1.85, 2.97, 3.13 | energy |
-| ln_en from start, T1 (ns) | 6.45 | 13.61 | 4.70 | delay generator testbench |
+| Preamplifier energy, 100 mV over 0.5 mV (at most 0.45), extracted | 0.2275 | 0.2256 | 0.2327 | energy |
+| FIA energy at 100 mV, 0.5 mV, extracted (fJ) | 238, 1047 | 149, 660 | 360, 1548 | energy |
+| Latch fires at 100 mV, +60, -60 mV, from start, extracted (ns) | 2.80, 4.04, 4.09 | 5.71, 9.43, 9.70 | 2.01, 2.83, 2.89 | energy |
+| ln_en from start, T1 (ns) | 6.59 | 14.23 | 4.77 | delay generator testbench |
 | Fires before ln_en at +25 and -25 mV, extracted | no | no | no | energy |
-| Low-noise decision at 0.5 mV, from start, extracted (ns) | 17.1 | 28.4 | 14.5 | energy |
-| Preamplifier energy ratio, schematic | 0.153 | 0.150 | | energy ledger |
-| Low-noise input noise at 70 C, estimate, extracted (mV rms) | | 0.104 | | noise, 7.97 ns integration |
-| Trim weight at 27 C, 1.8 V (mV a code) | 0.891 | | | comparator trim sweep |
-| Trim steps over all 31 codes (mV) | 0.867 to 0.916, monotonic | | | comparator trim sweep |
-| Trim range, codes 0 and 31 (mV) | +14.26, -13.35 | | | comparator trim sweep |
-| Trim weight at 0 C, 70 C against 27 C | +2.3%, -2.3% | | | comparator trim sweep |
-| Trim weight at 1.62 V, 1.98 V against 1.8 V | +8.1%, -7.2% | | | comparator trim sweep |
-| Offset after +300 mV and after -300 mV, 3 ns reset (mV) | -0.17, +0.15 | | | comparator offset after a decision |
+| Low-noise decision at 0.5 mV, from start, extracted (ns) | 17.3 | 29.1 | 14.6 | energy |
+| Preamplifier energy ratio, schematic | 0.155 | 0.150 | | energy ledger |
+| Low-noise input noise at 70 C, estimate, extracted (mV rms) | | 0.104 | | noise |
+| Trim weight at 27 C, 1.8 V (mV a code) | 0.895 | | | comparator trim sweep |
+| Trim steps over all 31 codes (mV) | 0.879 to 0.916, monotonic | | | comparator trim sweep |
+| Trim range, codes 0 and 31 (mV) | +14.32, -13.41 | | | comparator trim sweep |
+| Trim weight at 0 C, 70 C against 27 C | +2.3%, -2.2% | | | comparator trim sweep |
+| Trim weight at 1.62 V, 1.98 V against 1.8 V | +7.8%, -6.7% | | | comparator trim sweep |
+| Offset after +300 mV and after -300 mV, 3 ns reset (mV) | -0.20, +0.19 | | | comparator offset after a decision |
 | Input capacitance in reset, top plate at 0.6, 0.9, 1.2 V (fF) | 20.7, 21.0, 26.6 | | | comparator input capacitance |
-| Power at 1 MS/s, FIA and latch, schematic (uW) | 16.7 | | | comparator conversion |
-| Power at 1 MS/s, FIA and latch, extracted (uW) | 27.2 (8.6 pJ from vdd_fia, 18.6 pJ from vdd) | | | comparator conversion with the extracted netlist |
+| Power at 1 MS/s, FIA and latch, schematic (uW) | 16.8 | | | comparator conversion |
+| Power at 1 MS/s, FIA and latch, extracted (uW) | 28.0 (8.6 pJ from vdd_fia, 19.3 pJ from vdd) | | | comparator conversion with the extracted netlist |
 
-The largest untrimmed low-noise offset of the 16 samples is 8.28 mV, so the trim's error over supply is at most half a step (0.45 mV) plus 8.1% of 8.28 mV (0.67 mV), 1.12 mV against the 2 mV of the specification. The extracted comparator's weight over supply was not swept.
+The largest untrimmed low-noise offset of the 16 samples is 7.34 mV, so the trim's error over supply is at most half a step (0.45 mV) plus 7.8% of 7.34 mV (0.57 mV), 1.02 mV against the 2 mV of the specification. The extracted comparator's weight over supply was not swept.
 
 Offsets and self-trigger levels of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 and 70 C, with the extracted comparator (`signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`, and the same at temp=70):
 
 | Worst of 16 samples (mV) | 0 C | 70 C |
 | --- | --- | --- |
-| Low-noise offset before trim | 8.28 | 7.97 |
-| Low-noise offset after trim (at most 2) | 0.78 | 0.78 |
-| Low-power offset (untrimmed by design, inside 37.5) | 7.32 | 7.62 |
-| Self-trigger levels, smallest and largest magnitude | 38.96, 53.61 | 34.86, 50.10 |
+| Low-noise offset before trim | 7.34 | 7.34 |
+| Low-noise offset after trim (at most 2) | 0.78 | 1.09 |
+| Low-power offset (untrimmed by design, inside 37.5) | 7.32 | 7.32 |
+| Self-trigger levels, smallest and largest magnitude | 39.55, 54.79 | 34.28, 48.93 |
 
-The model bench at typical, without mismatch, finds the two self-trigger edges at +46.6 and -44.8 mV (level 45.7 mV, low-power offset 0.88 mV). The trim bench and the model bench judge a decision self-fired when the latch's fire node rises before ln_en, as the energy bench does.
+The model bench without mismatch finds the two self-trigger edges at +43.7 and -45.4 mV at typical (level 44.5 mV, low-power offset 0.88 mV), +48.9 and -49.5 mV at slow and +42.5 and -44.2 mV at fast. The trim bench and the model bench judge a decision self-fired when the latch's fire node rises before ln_en, as the energy bench does.
 
 ## Energy ledger
 
@@ -111,18 +112,18 @@ The first table was run on the comparator of commit 49b58d5, before the redesign
 
 The outputs and the tail were a fixed cost. Both were reset to vdd_fia, so their refill cost about 240 fJ of every extracted decision at typical, whatever the input, and the wiring doubled it against the schematic. At slow the extracted 100 mV decision was not decided before ln_en, so it paid for Cr2 as well. Head returned charge at slow; a short run showed head and Cr1's top plate about 0.12 V above vdd_fia after start, which points to the tail's reset charge lifting the floating Cr1, but this was not examined further.
 
-The second table was run on the present comparator: its schematic netlist, and the extracted netlist that the comparator sign-off's energy bench wrote at typical.
+The second table was run on the present comparator (commit 78e5115): its schematic netlist, and the extracted netlist that the comparator sign-off's energy bench wrote at typical.
 
 | Group, energy per decision (fJ) | Schematic, typical, 100 mV | 0.5 mV | Extracted, typical, 100 mV | 0.5 mV | Schematic, slow, 100 mV | 0.5 mV | Extracted, slow, 100 mV | 0.5 mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Outputs | 0.0 | 0.0 | -1.0 | 0.5 | 0.0 | 0.0 | -1.6 | 1.3 |
+| Outputs | 0.0 | 0.0 | -1.0 | 0.5 | 0.0 | 0.0 | -1.7 | 1.4 |
 | Head | 0.0 | 0.0 | -0.2 | 0.1 | 0.0 | 0.0 | -0.3 | 0.3 |
 | Tail | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| Cr1 | 142.2 | 289.8 | 243.5 | 307.9 | 88.7 | 150.5 | 158.1 | 159.0 |
-| Cr2, low-noise loads and trim | 0.0 | 633.5 | -0.2 | 721.7 | 0.0 | 417.7 | -0.3 | 489.5 |
-| Wells and other | -1.0 | 1.2 | -3.9 | 2.7 | -3.5 | 1.6 | -6.9 | 6.0 |
-| Total | 141.2 | 924.5 | 238.1 | 1032.9 | 85.2 | 569.8 | 149.0 | 656.0 |
-| Ratio | 0.153 | | 0.231 | | 0.150 | | 0.227 | |
+| Cr1 | 144.7 | 290.2 | 243.9 | 308.9 | 89.4 | 151.3 | 158.9 | 159.9 |
+| Cr2, low-noise loads and trim | -0.2 | 640.0 | -0.2 | 733.9 | 0.1 | 424.0 | -0.4 | 491.5 |
+| Wells and other | -0.7 | 0.6 | -3.6 | 2.7 | -3.1 | 1.3 | -7.3 | 6.2 |
+| Total | 143.8 | 930.7 | 239.0 | 1046.0 | 86.4 | 576.5 | 149.2 | 659.2 |
+| Ratio | 0.155 | | 0.228 | | 0.150 | | 0.226 | |
 
 The outputs, head and tail now take no supply charge: joining them in reset returns what they exchanged while the FIA integrated. A self-fired decision costs only part of Cr1's charge, and a low-noise one adds Cr2 and the load helpers, so the ratio follows the reservoirs. The extracted 100 mV decision takes more of Cr1 than the schematic's, because the outputs' wiring slows the FIA and the latch fires later.
 
@@ -144,6 +145,7 @@ The block testbenches in benches/blocks drive vmid from a 0.9 V source, as the d
 
 ## Open items
 
-- The latch and control logic take about 18.6 pJ a conversion from vdd when extracted, against about 9 pJ on the schematic, mostly the wiring of fire, reset, reset_b and the control nets. The FIA takes about 8.6 pJ.
-- At the crossing of fast transistors with high passives, 60 mV fires after ln_en, because the low-power window follows the transistors and the supply but not the MIM capacitance (signoff/pending).
+- The latch and control logic take about 19.3 pJ a conversion from vdd when extracted, against about 9 pJ on the schematic, mostly the wiring of fire, reset, reset_b and the control nets, so the comparator's extracted power at 1 MS/s (28.0 uW) is not below the 27.6 uW of the drawn comparator before the redesign, although the FIA's part fell from 10.5 to 8.6 pJ. The vdd part rose from 18.6 to 19.3 pJ with the changes to the run and reset gates.
 - A larger part of a 60 mV or 100 mV decision's energy goes to Cr1 when extracted than on the schematic, because the outputs' wiring halves the low-power gain. Narrower output wiring would let Cr1 shrink.
+- Each detection device pulls its sense node down only to the other output's level, near vmid, so the detection NAND works from a low of about 1 V. With the reservoir now connected after the reset, 60 mV fires at least 1.47 ns before ln_en at every corner and crossing, but a detection stage with a full low level would leave more margin.
+- In reset the lvt input pair's drains and sources sit at vmid, so a top plate above about 1.1 V begins to form a channel, and the comparator adds up to about 28 fF to the top plate's parasitic at 1.56 V. The model carries it; a reset level nearer the top of the input range would remove it.

@@ -15,7 +15,7 @@ The cell is 30.9 um wide and 110.97 um tall. From the top down you will find Cr1
 | FIA n-channel row | the lvt input pair as one ten-finger device, then the n-channel halves of the same switches |
 | Latch n-channel row | detection devices, forced pair, latch tail and cross-coupled n-channel pair |
 | Latch p-channel row and first logic row | precharge, cross-coupled p-channel pair, the detection NAND and the output buffers of outp (left) and outn (right) |
-| Second logic row pair | the reset gate (resting, reset_b, reset) at the left end, then the start inverter, run and reservoir controls, low-noise NAND, undecided and decided gates, valid buffers, the self-trigger gate and the fire NOR |
+| Second logic row pair | the reset gate (resting, reset_b, reset) at the left end, then the start inverter, the run NOR3 (start_b, fire and reset) and the reservoir controls, low-noise NAND, undecided and decided gates, valid buffers, the self-trigger gate and the fire NOR |
 | Trim switches | for each bit the a-side and b-side steering switches, the middle-node reset and the bit's inverter, then the fixed unit's switches |
 | Trim array | 12 columns of 1 um MIM units, trim_unit units over trim_mid units |
 | Bottom | Cr2 (28 x 9.14 um, the area of 16 x 16 um) |
@@ -61,11 +61,11 @@ Metal4 is free over most of the transistor rows, so a level above can drop onto 
 | --- | --- |
 | Area (lvs check) | 3,429.0 um2, against about 3,000 um2 planned |
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 159 devices and 18 ports match |
-| Wiring capacitance, sum of the extracted wiring capacitors | 614.3 fF |
+| LVS | circuits match uniquely; netgen counts 178 devices and 84 nets on each side |
+| Wiring capacitance, sum of the extracted wiring capacitors | 621.3 fF |
 | Planted layout fault (cross-coupled gates on their own side) | caught by lvs in a scratch copy |
 
-The drawing's figures come from `signoff run signoff/comparator.toml --only drc,lvs` and `signoff extract signoff/comparator.toml comparator`. The energy bench on the extracted netlist is in the comparator document.
+The drawing's figures come from the comparator sign-off of the clean-clone CI run of commit 78e5115 (its lvs and drc checks, its figures comparator.area_um2 and comparator.wiring_fF) and from the extracted netlist that its energy bench simulated, summed by net. The energy bench on the extracted netlist is in the comparator document.
 
 ## Wiring capacitance
 
@@ -81,8 +81,8 @@ Every net crosses at least one channel and most cross several, so the wiring is 
 | latch_a, latch_b | 13.12, 14.70 |
 | pair_a, pair_b | 8.19, 6.85 |
 | latch_tail | 10.60 |
-| fire | 25.33 |
-| reset, reset_b | 29.41, 27.37 |
+| fire | 25.72 |
+| reset, reset_b | 33.30, 27.42 |
 | vmid | 1.53 |
 | outp, outn, valid | 5.16, 5.15, 3.51 |
 

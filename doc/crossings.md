@@ -53,6 +53,21 @@ After the FIA's reset, modes and low-power window were redesigned (comparator do
 | capture (whole ADC) | codes of +452 mV, -601 mV, -601 mV | 711, 246, 246 | 709, 250, 250 | 711, 247, 247 |
 | capture (whole ADC) | decisions against their residue | all right | all right | all right |
 
-The energy ratio holds at every crossing, and the self-trigger window at two of them. At fast transistors with high passives the MIM capacitance is high, which slows the FIA, but the low-power window follows only the transistors and the supply, so 60 mV fires too late there. That case stays in the project's open items as crossing_fast_passives_high. The former crossing_slow_passives_low item is met.
+The energy ratio held at every crossing, and the self-trigger window at two of them. At fast transistors with high passives 60 mV fired too late. The first explanation, that the high MIM capacitance slows the FIA while the low-power window follows only the transistors and the supply, did not hold. Probed runs of the same energy deck at this crossing, outside CI (the sign-off deck with the comparator's internal nodes saved), showed that the reservoir Cr1 was connected while the FIA's joining gates still held its nodes together, so the FIA lost its first differential and the detection NAND, which sees the falling output's level as its low, took about 2 ns to fire. How long the two overlapped depended on the edge of start: with a netlist of the start driver's hd cells that carries junction areas and perimeters, 60 mV fired at 2.78 and 2.86 ns, 1.6 ns before ln_en (design failure note on the reservoir connected before the reset let go).
 
-Probed runs of the same energy deck at this crossing, outside CI (the sign-off deck with the comparator's internal nodes saved), show why the detection is slow there. Each detection device pulls its sense node down only to the other FIA output, and at 60 mV the falling output stays near vmid (0.93 V at this crossing), so the detection NAND sees a low of about 1.05 V at a 1.98 V supply and its output takes about 2 ns to rise before fire. The margin also depends on the edge of start: with a netlist of the start driver's hd cells that carries junction areas and perimeters, the falling output dips 80 mV further and 60 mV fires at 2.78 and 2.86 ns, 1.6 ns before ln_en. The sign-off benches drive start from the kit's cell netlists, which carry no parasitics, and the open item stands on those.
+## With the reservoir connected after the reset
+
+The comparator's run is now a NOR3 of start_b, fire and reset, so Cr1 connects only once the reset has let go, and the delay generator's low-power window is about 3% longer to give the reset that time at slow. The energy bench was run again at each crossing, outside CI, on the circuits of commit 78e5115 (`signoff sim benches/crossings/crossings.toml energy --corner NAME -j 1`, which extracts the present drawing), and the delay generator's testbench at each crossing section of corners.lib. The capture bench, which now converts its two pairs side by side, was run at each crossing on the same commit.
+
+| Bench | Figure | fast_low_supply | fast_passives_high | slow_passives_low |
+| --- | --- | --- | --- | --- |
+| energy | preamplifier energy, 100 mV over 0.5 mV (at most 0.45; at most 0.40 asked) | 0.2345 | 0.2049 | 0.2590 |
+| energy | latch fires at +60 and -60 mV, from start (ns) | 3.97, 4.02 | 2.62, 2.66 | 12.07, 12.56 |
+| delay generator | ln_en from start, T1 (ns) | 7.71 | 4.77 | 14.23 |
+| energy | 60 mV of either sign fires at least 1 ns before ln_en | yes (decided and start low before ln_en) | yes (1.87 ns before) | yes (1.47 ns before) |
+| energy | 25 mV of either sign does not fire before ln_en | yes | yes | yes |
+| energy | low-noise decision at 0.5 mV (ns) | 18.4 | 16.9 | 28.6 |
+| capture (whole ADC) | codes of +452 then -601 mV, and of -601 mV twice | 711, 246; 246, 246 | 709, 250; 250, 250 | 711, 247; 247, 247 |
+| capture (whole ADC) | decisions against their residue | all right | all right | all right |
+
+The energy ratio and the self-trigger window hold at every crossing, and the former open item crossing_fast_passives_high is met.

@@ -23,36 +23,43 @@ While clk is high, the sampling switches connect the inputs to the top plates, e
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Output weight | 480 | 256 | 128 | 64 | 32 | 32 | 16 | 8 | 4 | 2 | 1 |
 
-A low-power decision takes 4 to 12 ns and a low-noise one 19 to 44 ns, from fast and typical to slow (energy bench, extracted comparator). With the settling delay and the comparator's reset, the slowest conversion fits inside the 700 ns of clk low at the slow corner: the model bench's worst conversion there spends 532 ns in the comparator, and the convert bench at slow converts every sample. done rises at the end of the conversion together with the new dout, so sample dout at the next rising clk or later rather than on done's own edge.
+A 100 mV decision, self-fired in low-power mode, takes 3.6, 5.0 and 9.1 ns from the request to valid at fast, typical and slow, and a 0.5 mV one in low-noise mode 14.6, 17.3 and 29.1 ns (energy bench, extracted comparator, CI run of commit 78e5115). With the settling delay and the comparator's reset, the slowest conversion fits inside the 700 ns of clk low at the slow corner: the model bench's worst conversion there spends 292 ns in the comparator, and the convert bench at slow converts every sample. done rises at the end of the conversion together with the new dout, so sample dout at the next rising clk or later rather than on done's own edge.
 
 The sampling switches charge their boost capacitors during each hold phase, so the first conversion after power-up is not valid: clock the macro once before the first sample. After power-down the bias of the delay generator and the boost charge come back within the first clock, and the first conversion 1 us after pd falls is within the wake row's limit.
 
 No block has a feedback amplifier or a self-biased loop. The comparator is a clocked dynamic circuit, the delay generator's biases are poly resistors into diode-connected nfets and a replica stack of a diode-connected pfet over a diode-connected nfet, with no loop around any of them, the sampling switches are bootstrapped by switched capacitors, and the arrays are driven by inverters. No stability or start-up run therefore applies; the wake row shows the bias coming back after power-down.
 
-The top-plate parasitic Cp is sampled with the input but takes no part in the array's moves, so every move reaches the comparator scaled by Ct/(Ct+Cp) and the conversion gain rises by (Ct+Cp)/Ct. A sine fit of the 16 codes of the convert bench at typical (`signoff sim signoff/adc.toml convert --corner typical` on commit 49b58d5, the codes of the CI run) gives an amplitude of 470.42 codes against 456.36 for the -1 dBFS input at 2.4 Vpp full scale, a gain error of +3.1%, so the full scale is 2.33 Vpp. Cp is therefore about 3.1% of Ct, within the 5% that keeps a -1 dBFS sine from clipping.
+The top-plate parasitic Cp is sampled with the input but takes no part in the array's moves, so every move reaches the comparator scaled by Ct/(Ct+Cp) and the conversion gain rises by (Ct+Cp)/Ct. The 64-conversion transistor run at typical reads its -1 dBFS tone at -0.763 dBFS, a gain error of +2.8% against the specification's 2.4 Vpp, so the full scale is 2.34 Vpp and Cp is about 2.8% of Ct at the sampled levels, within the 5% that keeps a -1 dBFS sine from clipping. Cp is not constant: the comparator's input pair, joined to vmid in reset, adds capacitance under a high top plate, and Cp rises from 58.6 fF at 0.9 V to 86.7 fF at 1.56 V at typical (agreement bench's gain runs, CI run of commit 78e5115). Codes near full scale therefore lie up to about 1 LSB further from mid-scale than a constant Cp gives, and the model follows the measured curve.
 
 ## Trim
 
-The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.89 mV (steps of 0.867 to 0.916 mV, monotonic) over a range of +14.26 to -13.35 mV (comparator trim sweep on the present schematic, `python3 comparator_trim.py` in benches/blocks). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
+The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.895 mV (steps of 0.879 to 0.916 mV, monotonic) over a range of +14.32 to -13.41 mV (comparator trim sweep on the present schematic, `python3 comparator_trim.py` in benches/blocks). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
 
 ## Performance
 
-Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 3945d2b, except where the last column names another run. "Extracted" means the drawn comparator's extracted netlist (capacitance only) with the other blocks as transistor-level schematics and the logic as hd cell netlists, "model" the behavioural model with parameters from block runs of the same netlists at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
+Every figure below was printed by the sign-off run of `.ci/run` on a clean clone of commit 78e5115, except where the last column names another run. "Extracted" means the drawn comparator's extracted netlist (capacitance only) with the other blocks as transistor-level schematics and the logic as hd cell netlists, "model" the behavioural model with parameters from block runs of the same netlists at the same corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low).
 
 | Figure | Limit | Typical | Slow | Fast | From |
 | --- | --- | --- | --- | --- | --- |
-| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 9.785 | 10.010 | 10.450 | extracted |
-| SNDR, 4096-point -1 dBFS sine (dB) | at least 56, 59 stretch | 60.98 | 60.95 | 61.10 | model |
-| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 47.0 | 38.3 | 62.0 | extracted |
+| ENOB, -1 dBFS coherent sine, 16 conversions, functional check (bits) | at least 9.0 at typical, 8.5 at every corner | 10.228 | 9.966 | 10.033 | extracted |
+| SNDR, 64-conversion -1 dBFS sine on transistors (dB) | | 60.42 | | | extracted, `make spectrum` outside CI |
+| SNDR, 4096-point -1 dBFS sine (dB) | at least 56, 59 stretch | 60.51 | 60.74 | 60.04 | model |
+| Power at 1 MS/s, VDD and VREF (uW) | at most 120 at typical | 50.96 | 38.90 | 70.48 | extracted |
 | First conversion 1 us after power-down against settled (LSB) | at most 2 | 0 | 0 | 0 | extracted |
-| Power-down current, clock running (uA) | at most 2 at fast | | | 0.701 | extracted |
-| Noiseless model against transistors, 32 samples in 4 segments (LSB rms) | at most 1 | 0.0, 0.354, 0.5, 0.0 | | | extracted and model |
-| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.515 (unmet) | 0.792 (unmet) | 0.537 (unmet) | extracted |
-| Preamplifier energy, 100 mV over 0.5 mV, comparator sign-off | at most 0.45 | 0.521 (unmet) | 0.769 (unmet) | 0.538 (unmet) | extracted |
-| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 21.7 | 43.7 (unmet) | 18.8 | extracted |
-| Low-noise input noise at 70 C, estimate from .noise (mV rms) | at most 0.6 at slow | | 0.115 | | extracted |
+| Power-down current, clock running (uA) | at most 2 at fast | | | 0.873 | extracted |
+| Noiseless model against transistors, 32 samples in 4 segments (LSB rms) | at most 1 | 0.0, 0.612, 0.866, 0.5 | | | extracted and model |
+| Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.2284 | 0.2264 | 0.2305 | extracted |
+| Preamplifier energy, 100 mV over 0.5 mV, comparator sign-off | at most 0.45 | 0.2275 | 0.2256 | 0.2327 | extracted |
+| FIA energy of a decision at 100 mV and 0.5 mV, comparator sign-off (fJ) | | 238, 1047 | 149, 660 | 360, 1548 | extracted |
+| 60 mV fires before ln_en by, comparator sign-off (ns); 25 mV does not fire before it | at least 1 | 2.30 | 4.35 | 1.62 | extracted |
+| Low-noise decision at 0.5 mV (ns) | 30 at slow (stretch) | 17.3 | 29.1 | 14.6 | extracted |
+| Low-noise input noise at 70 C, estimate from .noise (mV rms) | at most 0.6 at slow | | 0.104 | | extracted |
 
-The 16-conversion ENOB is a functional check, not a dynamic figure. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at slow and fast. The model's SNDR is the dynamic figure. A 64-conversion transistor run at typical (`make spectrum`) is the transistor-level dynamic check; it has not been made yet.
+The 16-conversion ENOB is a functional check, not a dynamic figure. An ideal 10-bit quantiser gives 60.96 dB (9.83 bits) at -1 dBFS, and 16 samples read more whenever their few quantisation errors happen to be small, as at all three corners here. The dynamic figures are the model's 4096-point SNDR and the 64-conversion transistor run below.
+
+The 64-conversion transistor run (`make spectrum`, outside CI, on commit 78e5115, about 20 minutes on 8 cores) converts 29 cycles of a -1 dBFS coherent sine at typical as eight parts of eight conversions side by side, each from reset with its sine shifted by the samples before it, with the whole ADC on transistors and the comparator extracted. It gives an SNDR of 60.42 dB (9.744 bits) and a mean power of 50.97 uW. The tone reads -0.763 dBFS, and the largest spur, -67.97 dBFS at 359.4 kHz, is the third harmonic aliased into bin 23. The model's 4096-point SNDR at typical is 60.51 dB, and an ideal 10-bit quantiser gives 60.96 dB, which the model reproduces without mismatch and noise (model unit tests).
+
+![Transistor output spectrum, 64 conversions](plots/transistor_spectrum.png)
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the FIA is linearised at its mid-integration operating point with .noise and the noise density is integrated over the low-noise integration time.
 
@@ -62,14 +69,15 @@ Sixteen fixed-seed mismatch samples at typical, trimmed at 27 C and 1.8 V, re-me
 
 | Offset, worst of 16 samples (mV) | 0 C | 70 C | Limit |
 | --- | --- | --- | --- |
-| Low-noise, before trim | 6.41 | 6.41 | |
-| Low-noise, after trim | 1.09 | 1.09 | at most 2 |
-| Low-power, before trim | 30.47 | 19.92 | |
-| Low-power, after trim (untrimmed by design) | 30.47 | 19.92 | inside 37.5 |
+| Low-noise, before trim | 7.34 | 7.34 | |
+| Low-noise, after trim | 0.78 | 1.09 | at most 2 |
+| Low-power, before trim | 7.32 | 7.32 | |
+| Low-power, after trim (untrimmed by design) | 7.32 | 7.32 | inside 37.5 |
+| Self-trigger levels, smallest and largest magnitude | 39.6, 54.8 | 34.3, 48.9 | 25 to 60 |
 
-The low-power offset is the middle of the two self-trigger levels. The drawn comparator's wiring has raised both levels and made them unequal, so its low-power offset is larger than the schematic's (7.03 mV at most), but it stays inside the redundancy.
+The low-power offset is the middle of the two self-trigger levels, and it stays well inside the redundancy.
 
-The trim weight rises by 8.1% at 1.62 V and falls by 7.2% at 1.98 V against 1.8 V, and moves by +2.3% and -2.3% at 0 and 70 C (the same trim sweep). The largest correction of the 16 samples, TRIM_LARGEST mV, therefore drifts by at most TRIM_DRIFT mV over supply, and with half a step the trimmed offset stays within TRIM_BOUND mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
+The trim weight rises by 7.8% at 1.62 V and falls by 6.7% at 1.98 V against 1.8 V, and moves by +2.3% and -2.2% at 0 and 70 C (comparator trim sweep of the present schematic). The largest correction of the 16 samples, 7.34 mV, therefore drifts by at most 0.57 mV over supply, and with half a step the trimmed offset stays within 1.02 mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
 
 ![Offset against trim code](plots/trim_offset.png)
 
@@ -77,10 +85,10 @@ The trim weight rises by 8.1% at 1.62 V and falls by 7.2% at 1.98 V against 1.8 
 
 | Block | Power at typical, 1 MS/s (uW) | From |
 | --- | --- | --- |
-| Comparator, FIA and latch | 27.2 (8.6 pJ from vdd_fia and 18.6 pJ from vdd a conversion) | comparator conversion testbench (`ngspice -b comparator_tb.sp` in benches/blocks) at typical with the extracted netlist of the comparator sign-off in place of the schematic (16.7 on the schematic) |
+| Comparator, FIA and latch | 28.0 (8.6 pJ from vdd_fia and 19.3 pJ from vdd a conversion) | comparator conversion testbench (`ngspice -b comparator_tb.sp` in benches/blocks) at typical with the extracted netlist of the comparator sign-off of commit 78e5115 in place of the schematic (16.8 on the schematic) |
 | Delay generator with its bias | 9.6 (5.33 uA over eleven pulses in 1 us) | delay generator testbench (benches/blocks/delay_gen_tb.sh), schematic |
-| Logic, array drivers, vref and sampling switches | 14.7 | the rest of the convert bench's 47.0 uW |
-| Whole ADC | 47.0 | CI, convert, extracted comparator |
+| Logic, array drivers, vref and sampling switches | 13.4 | the rest of the convert bench's 50.96 uW |
+| Whole ADC | 50.96 | CI, convert, extracted comparator |
 
 ## Area
 
@@ -96,7 +104,7 @@ The trim weight rises by 8.1% at 1.62 V and falls by 7.2% at 1.98 V against 1.8 
 
 ## Plots
 
-The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/spec TRIM_SWEEP_LOG doc/plots` from a sign-off run's folder and the output of the comparator trim sweep (benches/blocks/comparator_trim.py). The ones here come from the CI run named above and from a trim sweep on the present schematic (0.903 to 0.928 mV a code, monotonic).
+The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/spec TRIM_SWEEP_LOG doc/plots` from a sign-off run's folder and the output of the comparator trim sweep (benches/blocks/comparator_trim.py). The ones here come from the CI run named above and from the trim sweep on the present schematic (0.879 to 0.916 mV a code, monotonic). The transistor spectrum is the plot that `make spectrum` writes into its run folder.
 
 ![Model output spectrum](plots/model_spectrum.png)
 
@@ -106,4 +114,4 @@ The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/sp
 
 ## Open items
 
-The energy ratio and the self-trigger level of the drawn comparator, the low-noise decision time at slow (a stretch row), the simulation cost and the CI time are not met. signoff/pending lists them with their best figures and the attempts made, together with the project's other open items.
+Every row of the specification is met at typical, slow and fast. The comparator's extracted power at 1 MS/s, 28.0 uW, is not lower than before its redesign (27.6 uW): the FIA's part fell, but the latch and control logic, with their wiring, take 19.3 pJ a conversion from vdd. The bootstrapped switch's gate reaches 2.02 V over its channel for under 1 ns at each rising en at fast, above the 1.98 V that its devices may see, and the simulation cost and the CI time are above plan. signoff/pending lists these with their best figures and the attempts made.

@@ -127,4 +127,4 @@ With the planted fault `tests/faults/logic_redundant_weight.patch`, which gives 
 
 `tests/logic/sar_logic_tran.sp` at typical converts 100.3 LSB to the expected 612. The tgates open 2.5 ns before the first start, start stays low for 4.4 to 5.2 ns between decisions, and done rises 110 ns after the tgates open with its behavioural comparator (2.4 ns low-power, 6.2 ns low-noise decisions).
 
-In the whole ADC at typical, the capture bench (`benches/capture.py`) converts the two pairs of the first cut's review, +452 mV then -601 mV, and -601 mV twice, each pair from reset in its own ngspice process side by side. Every decision is read from the transient together with the differential top-plate voltage at its start. With the redesigned comparator extracted, `signoff sim signoff/adc.toml capture --corner typical` on the working tree after commit c38a5f2 read 710 and 248 for the first pair and 248 and 248 for the second, each equal to the decode of its decisions, with no decision against a residue beyond the comparator's offset. Earlier runs converted the three inputs in one transient: 707, 251 and 251 with the bootstrapped sampling switch, 712, 245 and 245 with the earlier transmission gate.
+In the whole ADC at typical, the capture bench (`benches/capture.py`) converts the two pairs of the first cut's review, +452 mV then -601 mV, and -601 mV twice, each pair from reset in its own ngspice process side by side. Every decision is read from the transient together with the differential top-plate voltage at its start. With the present comparator extracted, the clean-clone CI run of commit 78e5115 read 710 and 248 for the first pair and 248 and 248 for the second, each equal to the decode of its decisions, with no decision against a residue beyond the comparator's offset. Earlier runs converted the three inputs in one transient: 707, 251 and 251 with the bootstrapped sampling switch, 712, 245 and 245 with the earlier transmission gate.

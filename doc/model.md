@@ -57,7 +57,7 @@ Run from the repository root, one corner at a time:
 signoff sim signoff/adc.toml model --corner typical -j 1 --out /tmp/model_typ
 ```
 
-A corner takes about two minutes of one core (2 min 11 s at slow), almost all of it in the front-end runs of the trim search, the offset and the firing edges. With the comparator's schematic, the CI run of commit 46c26fa printed an SNDR of 61.03, 60.85 and 60.97 dB at typical, slow and fast, and at typical firing edges of +31.3 and -31.9 mV, trim code 16 and noise estimates of 0.111 mV (low-noise) and 0.093 mV (low-power). With the extracted comparator, the CI run of commit 3945d2b printed 60.98, 60.95 and 61.10 dB, and at typical a firing edge of 112 mV, trim code 15 and noise estimates of 0.100 and 0.084 mV; at slow the latch fired by itself on one side only, at 212 mV, and the worst conversion spent 532 ns in the comparator. The table below was printed by the same command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
+A corner takes about two minutes of one core (2 min 11 s at slow), almost all of it in the front-end runs of the trim search, the offset and the firing edges. With the comparator as drawn now (reservoir connected after the reset) and the top plate's parasitic followed over its swing, the clean-clone CI run of commit 78e5115 printed an SNDR of 60.51, 60.74 and 60.04 dB at typical, slow and fast (worst of the low-power offset sweep), firing edges of +43.7 and -45.4 mV at typical, +48.9 and -49.5 mV at slow and +42.5 and -44.2 mV at fast, trim code 15 at every corner, and a worst conversion of 168, 292 and 140 ns in the comparator. The parasitic read 58.6 fF at 0.9 V and 86.7 fF at 1.56 V at typical. With the comparator of commit c38a5f2 at typical, the bench gave 60.98 dB with the parasitic held at its 0.9 V value (CI run of that commit) and 60.54 dB with the curve (`signoff sim` on the working tree that became commit 1b12652), so the rising parasitic costs about 0.4 dB. Earlier runs: With the comparator's schematic, the CI run of commit 46c26fa printed an SNDR of 61.03, 60.85 and 60.97 dB at typical, slow and fast, and at typical firing edges of +31.3 and -31.9 mV, trim code 16 and noise estimates of 0.111 mV (low-noise) and 0.093 mV (low-power). With the extracted comparator, the CI run of commit 3945d2b printed 60.98, 60.95 and 61.10 dB, and at typical a firing edge of 112 mV, trim code 15 and noise estimates of 0.100 and 0.084 mV; at slow the latch fired by itself on one side only, at 212 mV, and the worst conversion spent 532 ns in the comparator. The table below was printed by the same command at each corner on commit 00f00a0, with the first-cut comparator and schematic netlists.
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |

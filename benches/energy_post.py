@@ -33,7 +33,7 @@ def main(folder):
     time, (start, valid, outp, outn, ln_en, trig, fire, fia) = measure.read_wrdata(os.path.join(folder, "energy.txt"), names)
     half = vdd / 2
 
-    energies, fired, margins = {}, {}, {}
+    energies, fired, margins, right = {}, {}, {}, 0
     for begin, end, volts, name in DECISIONS:
         rise = measure.crossing(time, start, half, begin)
         decided = measure.crossing(time, valid, half, rise)
@@ -54,6 +54,7 @@ def main(folder):
             print(f"fire_ns_{name} = {(latched - rise) * 1e9:.3f}")
         print(f"self_fired_{name} = {int(fired[name])}")
         print(f"correct_{name} = {int(correct)}")
+        right += int(correct)
         print(f"energy_fj_{name} = {energies[name] * 1e15:.2f}")
 
     # The self-trigger window holds when both 60 mV inputs fire at least 1 ns before ln_en and neither
@@ -62,6 +63,7 @@ def main(folder):
     quiet = not (fired["25mv"] or fired["minus25mv"])
     print(f"trigger_margin_ns = {min(max(margin * 1e9, -99.0), 99.0):.3f}")
     print(f"trigger_in_window = {int(quiet and margin >= TRIGGER_MARGIN)}")
+    print(f"decisions_right = {right}")
     print(f"ratio = {measure.energy_ratio(energies['100mv'], energies['0p5mv']):.4f}")
     rise = measure.crossing(time, start, half, DECISIONS[1][0])
     print(f"decision_ns = {(measure.crossing(time, valid, half, rise) - rise) * 1e9:.3f}")

@@ -34,6 +34,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 | Power-down current, clock running (uA) | at most 2 at fast | | | 0.873 | extracted comparator | CI, sleep |
 | Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.612, 0.866, 0.5 | | | extracted comparator | CI, agree |
 | Decisions against their residue, +452 mV then -601 mV, and -601 mV twice | none wrong | 0 (codes 710, 248; 248, 248) | | | extracted comparator | CI, capture |
+| Comparator decisions in the energy bench that go the way of their input (of 6) | all | ENERGY_DEC | | | extracted comparator | CI, energy |
 | Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.2284 | 0.2264 | 0.2305 | extracted comparator | CI, energy |
 | Preamplifier energy, 100 mV over 0.5 mV, comparator alone | at most 0.45 | 0.2275 | 0.2256 | 0.2327 | extracted | CI, comparator sign-off |
 | FIA energy of a decision at 100 mV and 0.5 mV (fJ) | | 238, 1047 | 149, 660 | 360, 1548 | extracted | CI, comparator sign-off |

@@ -143,6 +143,10 @@ The outputs, head and tail now take no supply charge: joining them in reset retu
 
 The block testbenches in benches/blocks drive vmid from a 0.9 V source, as the delay generator holds it within 40 mV at every corner, and ln_en and trig at fixed times. The energy, noise, trim and model benches use the delay generator itself.
 
+## Planted faults
+
+Three deliberate slips are planted, each as a patch that the sign-off applies to a copy. tests/faults/detection_gate_own_side.patch gives each detection device its gate on its own side's output, so the latch never fires by itself and every decision pays for low-noise mode: signoff/adc.toml aims it at the energy_ratio row. tests/faults/forced_pair_crossed.patch crosses the forced pair's gates in the schematic and the drawing alike, so every decision goes the wrong way: signoff/adc.toml aims it at the energy_decisions row, which counts the energy bench's six decisions that go the way of their input. tests/faults/latch_gate_own_side.patch crosses the cross-coupled gates in the drawing only, and the comparator sign-off's lvs check catches it.
+
 ## Open items
 
 - The latch and control logic take about 19.3 pJ a conversion from vdd when extracted, against about 9 pJ on the schematic, mostly the wiring of fire, reset, reset_b and the control nets, so the comparator's extracted power at 1 MS/s (28.0 uW) is not below the 27.6 uW of the drawn comparator before the redesign, although the FIA's part fell from 10.5 to 8.6 pJ. The vdd part rose from 18.6 to 19.3 pJ with the changes to the run and reset gates.

@@ -23,7 +23,7 @@ vinn --[tgate]--+-- top_n --+   | + 5-bit trim |<-- start ----|           |
 
 The datasheet (doc/datasheet.md) gives the ports, the timing, every figure by corner, the offsets before and after trim, power by block and area.
 
-The whole ADC is simulated with every block as transistors: the comparator from its drawing (Magic's extraction, capacitance only), the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The drawn comparator is also judged on its own (signoff/comparator.toml). The SNDR comes from the behavioural model with parameters from block runs of the same netlists at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 78e5115, with the bench named after the comma.
+The whole ADC is simulated with every block as transistors: the comparator from its drawing (Magic's extraction, capacitance only), the arrays, the sampling switches and the delay generator from their schematics, and the logic as hd cell netlists with junction areas and wire loads. The drawn comparator is also judged on its own (signoff/comparator.toml). The SNDR comes from the behavioural model with parameters from block runs of the same netlists at each corner. "CI" is the sign-off run of `.ci/run` on a clean clone of commit 4290b80, with the bench named after the comma; the run on commit 78e5115, before the energy_decisions row was added, printed the same figures.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist | Run |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -34,7 +34,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 | Power-down current, clock running (uA) | at most 2 at fast | | | 0.873 | extracted comparator | CI, sleep |
 | Noiseless model against transistors, 4 segments (LSB rms) | at most 1 | 0.0, 0.612, 0.866, 0.5 | | | extracted comparator | CI, agree |
 | Decisions against their residue, +452 mV then -601 mV, and -601 mV twice | none wrong | 0 (codes 710, 248; 248, 248) | | | extracted comparator | CI, capture |
-| Comparator decisions in the energy bench that go the way of their input (of 6) | all | ENERGY_DEC | | | extracted comparator | CI, energy |
+| Comparator decisions in the energy bench that go the way of their input (of 6) | all | 6 | 6 | 6 | extracted comparator | CI, energy |
 | Preamplifier energy, 100 mV over 0.5 mV | at most 0.45 | 0.2284 | 0.2264 | 0.2305 | extracted comparator | CI, energy |
 | Preamplifier energy, 100 mV over 0.5 mV, comparator alone | at most 0.45 | 0.2275 | 0.2256 | 0.2327 | extracted | CI, comparator sign-off |
 | FIA energy of a decision at 100 mV and 0.5 mV (fJ) | | 238, 1047 | 149, 660 | 360, 1548 | extracted | CI, comparator sign-off |
@@ -50,7 +50,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 | Comparator area (um2) | | 3,429.0 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-Both sign-off configurations end SIGNOFF PASS: signoff/adc.toml meets every row at every corner, and the drawn comparator is DRC clean in both decks, matches its schematic and meets its energy and self-trigger rows at typical, slow and fast (signoff/comparator.toml). All five planted faults are caught: the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair and detection gate, and the drawn latch gates. At the three crossing corners the energy ratio and the self-trigger window hold as well (crossing corners document). The project's own open items are the bootstrapped switch's device voltage at fast, the simulation cost and the CI time, listed with their best figures and attempts in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 78e5115, with an empty HOME: CI run took 2326 s on 8 cores, and both configurations ended SIGNOFF PASS. Later commits change documents and signoff/pending only.
+Both sign-off configurations end SIGNOFF PASS: signoff/adc.toml meets every row at every corner, and the drawn comparator is DRC clean in both decks, matches its schematic and meets its energy and self-trigger rows at typical, slow and fast (signoff/comparator.toml). All five planted faults are caught: the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair (row energy_decisions) and detection gate (row energy_ratio), and the drawn latch gates. At the three crossing corners the energy ratio and the self-trigger window hold as well (crossing corners document). The project's own open items are the bootstrapped switch's device voltage at fast, the simulation cost and the CI time, listed with their best figures and attempts in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 4290b80, with an empty HOME: CI run took 2280 s on 8 cores, and both configurations ended SIGNOFF PASS. Later commits change documents and signoff/pending only.
 
 Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
 
@@ -76,7 +76,7 @@ Run the measurement, model and logic tests (the command that CI runs):
 make test
 ```
 
-Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 2,326 s (39 minutes), most of it the whole-ADC transients (the two halves of the sine at each corner, four agreement segments and the wake runs) and the 32 trim runs; a machine with fewer cores will take proportionally longer.
+Both commands install the pinned Python packages of requirements.txt first. `make signoff` runs the whole sign-off, and `bash .ci/run` runs everything that CI does. On this machine's 8 cores the whole CI run took 2,280 s (38 minutes), most of it the whole-ADC transients (the two halves of the sine at each corner, four agreement segments and the wake runs) and the 32 trim runs; a machine with fewer cores will take proportionally longer.
 
 ## Blocks
 

@@ -128,7 +128,10 @@ netlist.
        device bypass on: the same 33 decisions and codes 711, 247 and 247 in every run, once the error
        control's charge tolerance was set below the charge that a logic net moves (design failure note
        on the charge tolerance, simulation-cost note). Wake bench: error 0 LSB at typical, slow and
-       fast, with every conversion after release equal to the settled one.
+       fast, with every conversion after release equal to the settled one. With the comparator of
+       commit 4290b80, the capture decks of that commit's CI run, rerun under SPARSE and with the
+       pacing tone halved and a 1 ns cap, gave the same 44 decisions and codes 710 and 248, and 248
+       and 248, as KLU at the 0.5 ns step (simulation-cost note).
    * - C3
      - 120 to 150 CPU-s a simulated microsecond, 92% of it in the logic; CI 55 minutes.
      - serious

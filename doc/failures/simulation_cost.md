@@ -57,3 +57,7 @@ At chgtol 1e-15 a 1 ns cap still let an arming latch switch inside one step: the
 The convert bench now converts its 16 samples in two transients of eight, side by side (benches/convert.py), each from reset with its own clock before the first sample and the sine shifted by eight periods in the second, and gives the same 16 codes as one transient (9.724 bits at typical with the extracted comparator, both ways). At typical it took 1,280 CPU-s for the two parts, 10 min 52 s of wall time with only short runs alongside: 76.6 CPU-s a simulated microsecond, against the plan's 40. In one transient the same conversions took about 1,320 CPU-s at typical, 1,220 at fast and 1,520 at slow (read from the process table every 20 s), with up to six other runs on the machine. Without the pacing tone, or with it at a quarter of its rate and a 2 ns cap, the capture deck took 263 and 271 CPU-s against 259 with the same decisions, so the error control, not the tone, now sets the step during conversions; the tone stays as a floor.
 
 The convert bench at 3e-16 gave the same codes as at 1e-16 at slow and fast, and at typical all but one: sample 6 converts to 559 against 560, so the typical ENOB reads 9.785 against 9.724 bits. The same sample gave 559 at 1e-15. The CI run with 3e-16 took 1,885 s against 2,031 s with 1e-16, still above the 30 minutes planned (listed as ci_time in signoff/pending).
+
+## With the reservoir connected after the reset
+
+The two capture decks that the clean-clone CI run of commit 4290b80 wrote (KLU with bypass, chgtol 3e-16, the paced 0.5 ns step) were run again outside CI on copies: once with `.option bypass=1 chgtol=3e-16` (SPARSE) in the fixture, and once with the pacing tone halved and the `tran` line's cap at 1 ns. Both gave the CI run's 44 decisions and codes, 710 and 248 for +452 mV then -601 mV and 248 and 248 for -601 mV twice; the residues at each decision's start agreed within 0.1 mV.

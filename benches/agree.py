@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-import convert
 import measure
 import session
 
@@ -63,6 +62,25 @@ end
 .endc
 .end
 """
+
+ADC_DECK = """* westfold-sar agreement segment {segment}
+.include "{header}"
+.include "{cells}"
+.include "{fixture}"
+.param vcm=0.9
+vinput_p input_p 0 pwl({positive})
+vinput_n input_n 0 pwl({negative})
+vpowerdown pd_source 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+save {bits}
+tran 0.5n {stop} 0 5n
+wrdata agree.txt {bits}
+.endc
+.end
+"""
+
 
 def run(deck, folder, name, bench="agree"):
     path = folder / f"{name}.sp"
@@ -153,9 +171,9 @@ def main():
     side = netlist.side_from_groups(groups, parasitic, levels)
 
     # Convert the segment on transistors
-    sources = f".param vcm=0.9\nvinput_p input_p 0 pwl({staircase(inputs, 1)})\nvinput_n input_n 0 pwl({staircase(inputs, -1)})"
-    deck = convert.whole_adc_deck(f"agreement segment {segment}", header, cells, sources, BITS,
-                                  FIRST_FALL + (SEGMENT_LENGTH + 0.05) * PERIOD, "agree.txt")
+    deck = ADC_DECK.format(segment=segment, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",
+                           positive=staircase(inputs, 1), negative=staircase(inputs, -1),
+                           bits=" ".join(BITS), stop=f"{FIRST_FALL + (SEGMENT_LENGTH + 0.05) * PERIOD:.4e}")
     run(deck, folder, "adc")
     time, bits = measure.read_wrdata(folder / "agree.txt", BITS)
     instants = [FIRST_FALL + (index + 0.8) * PERIOD for index in range(SEGMENT_LENGTH)]

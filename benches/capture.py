@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-import convert
 import measure
 import session
 
@@ -20,11 +19,29 @@ PAIRS = ((0.452, -0.601), (-0.601, -0.601))
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 PROBES = ["v(xadc.start)", "v(xadc.outp)", "v(xadc.outn)", "v(xadc.top_p)", "v(xadc.top_n)"]
 WEIGHTS = (480, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1)
+ROOT = Path(__file__).resolve().parent.parent
 
-SOURCES = """* one sample a microsecond from 0.3 us; the input steps while the second sample tracks
+DECK = """westfold-sar capture, pair {pair}: {first:+.0f} mV, then {second:+.0f} mV
+.include "{header}"
+.include "{cells}"
+.include "{fixture}"
+
+* one sample a microsecond from 0.3 us; the input steps while the second sample tracks
 .param vcm=0.9
 vinput_p input_p 0 pwl(0 {{vcm+{half_first}}} 1.05u {{vcm+{half_first}}} 1.06u {{vcm+{half_second}}})
-vinput_n input_n 0 pwl(0 {{vcm-{half_first}}} 1.05u {{vcm-{half_first}}} 1.06u {{vcm-{half_second}}})"""
+vinput_n input_n 0 pwl(0 {{vcm-{half_first}}} 1.05u {{vcm-{half_first}}} 1.06u {{vcm-{half_second}}})
+vpowerdown pd_source 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 0.5n {stop:.4e} 0 5n
+wrdata {data} {saved}
+.endc
+
+.end
+"""
 
 
 # A decision counts as wrong only where its residue lies beyond the comparator's offset:
@@ -76,10 +93,10 @@ def misses(decisions, code):
 
 def deck(pair, header, cells):
     first, second = PAIRS[pair]
-    sources = SOURCES.format(half_first=f"{first / 2:.5g}", half_second=f"{second / 2:.5g}")
-    return convert.whole_adc_deck(f"capture, pair {pair + 1}: {first * 1e3:+.0f} mV, then {second * 1e3:+.0f} mV",
-                                  header, cells, sources, BITS + PROBES, FIRST_FALL + (len(PAIRS[pair]) - 0.1) * PERIOD,
-                                  f"capture_{pair}.txt")
+    return DECK.format(pair=pair + 1, first=first * 1e3, second=second * 1e3, half_first=f"{first / 2:.5g}",
+                       half_second=f"{second / 2:.5g}", header=header, cells=cells,
+                       fixture=ROOT / "benches/adc_fixture.inc", saved=" ".join(BITS + PROBES),
+                       stop=FIRST_FALL + (len(PAIRS[pair]) - 0.1) * PERIOD, data=f"capture_{pair}.txt")
 
 
 def read_pair(folder, pair, half):
@@ -108,7 +125,12 @@ def read_pair(folder, pair, half):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    session.side_by_side(folder, {f"capture_{pair}": deck(pair, header, cells) for pair in range(len(PAIRS))}, "capture")
+    runs = []
+    for pair in range(len(PAIRS)):
+        (folder / f"capture_{pair}.sp").write_text(deck(pair, header, cells))
+        runs.append((f"capture_{pair}.sp", f"capture_{pair}.log"))
+    print(f"capture: running {', '.join(name for name, _ in runs)} side by side", flush=True)
+    session.batches(runs, folder)
 
     results = [read_pair(folder, pair, vdd / 2) for pair in range(len(PAIRS))]
     print(f"misses = {sum(total for _, total in results)}")

@@ -27,13 +27,15 @@ BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 CURRENTS = ["i(vsupply)", "i(vreference)"]
 ROOT = Path(__file__).resolve().parent.parent
 
-# A whole-ADC deck: the fixture, the deck's input sources, and a transient that writes the saved vectors
-WHOLE_ADC_DECK = """westfold-sar {title}
+DECK = """westfold-sar {name}: samples {first} to {last} of a {conversions}-sample -1 dBFS coherent sine at 1 MS/s
 .include "{header}"
 .include "{cells}"
 .include "{fixture}"
 
-{sources}
+* -1 dBFS of 2.4 Vpp differential, {cycles} cycles in {conversions} samples; this part's first sample falls at 0.3 us
+.param vcm=0.9 amplitude=0.5348 tone={tone}
+vinput_p input_p 0 sin({{vcm}} {{amplitude}} {{tone}} 0 0 {phase:.4f})
+vinput_n input_n 0 sin({{vcm}} {{-amplitude}} {{tone}} 0 0 {phase:.4f})
 vpowerdown pd_source 0 0
 
 .control
@@ -46,17 +48,6 @@ wrdata {data} {saved}
 
 .end
 """
-
-SINE_SOURCES = """* -1 dBFS of 2.4 Vpp differential, {cycles} cycles in {conversions} samples; this part's first sample falls at 0.3 us
-.param vcm=0.9 amplitude=0.5348 tone={tone}
-vinput_p input_p 0 sin({{vcm}} {{amplitude}} {{tone}} 0 0 {phase:.4f})
-vinput_n input_n 0 sin({{vcm}} {{-amplitude}} {{tone}} 0 0 {phase:.4f})"""
-
-
-def whole_adc_deck(title, header, cells, sources, saved, stop, data):
-    """A transient of the whole ADC on its fixture until stop, writing the saved vectors to data."""
-    return WHOLE_ADC_DECK.format(title=title, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",
-                                 sources=sources, saved=" ".join(saved), stop=stop, data=data)
 
 
 @dataclass(frozen=True)
@@ -92,12 +83,11 @@ def deck(part, header, cells, record=SIGNOFF, name="convert"):
     """The deck of one part: its sine shifted by the samples that the parts before it convert."""
     count = record.per_part
     phase = (PHASE_DEG + 360.0 * record.cycles * part * count / record.conversions) % 360.0
-    title = (f"{name}: samples {part * count + 1} to {(part + 1) * count} of a {record.conversions}-sample "
-             f"-1 dBFS coherent sine at 1 MS/s")
-    sources = SINE_SOURCES.format(cycles=record.cycles, conversions=record.conversions, tone=f"{record.tone:.10g}",
-                                  phase=phase)
-    return whole_adc_deck(title, header, cells, sources, BITS + CURRENTS, FIRST_FALL + (count + 0.05) * PERIOD,
-                          f"{name}_{part}.txt")
+    saved = " ".join(BITS + CURRENTS)
+    return DECK.format(name=name, first=part * count + 1, last=(part + 1) * count, conversions=record.conversions,
+                       cycles=record.cycles, header=header, cells=cells, fixture=ROOT / "benches/adc_fixture.inc",
+                       tone=f"{record.tone:.10g}", phase=phase, saved=saved,
+                       stop=FIRST_FALL + (count + 0.05) * PERIOD, data=f"{name}_{part}.txt")
 
 
 def read_part(folder, part, vdd, vref, record=SIGNOFF, name="convert"):
@@ -130,9 +120,16 @@ def run(record=SIGNOFF, name="convert"):
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.2"))
 
-    # Run one deck a part, side by side
-    session.side_by_side(folder, {f"{name}_{part}": deck(part, header, cells, record, name) for part in range(record.parts)},
-                         name)
+    # Write one deck a part
+    runs = []
+    for part in range(record.parts):
+        stem = f"{name}_{part}"
+        (folder / f"{stem}.sp").write_text(deck(part, header, cells, record, name))
+        runs.append((f"{stem}.sp", f"{stem}.log"))
+
+    # Run the parts side by side
+    print(f"{name}: running {', '.join(deck_name for deck_name, _ in runs)} side by side", flush=True)
+    session.batches(runs, folder)
     return read_codes(folder, vdd, vref, record, name)
 
 

@@ -31,18 +31,6 @@ def batches(runs, folder):
     return texts
 
 
-def side_by_side(folder, decks, bench):
-    """Write each deck (stem to text) into the folder as STEM.sp and run them side by side, each with its
-    log STEM.log; return what each printed."""
-    folder = Path(folder)
-    runs = []
-    for stem, text in decks.items():
-        (folder / f"{stem}.sp").write_text(text)
-        runs.append((f"{stem}.sp", f"{stem}.log"))
-    print(f"{bench}: running {', '.join(deck for deck, _ in runs)} side by side", flush=True)
-    return batches(runs, folder)
-
-
 class Session:
     """One ngspice process fed commands through a pipe, so a search keeps its loaded models and mismatch draw."""
 

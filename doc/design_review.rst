@@ -106,8 +106,10 @@ netlist.
        inversion, so its trim weight moves less with the supply.
      - Run. Comparator trim sweep of the present schematic at typical and 27 C: 0.895 mV a code at
        1.8 V, +7.8% at 1.62 V and -6.7% at 1.98 V. The largest untrimmed offset of the 16 samples
-       (trim bench, extracted comparator, CI run of commit 78e5115) is 7.34 mV, so half a step plus
-       7.8% of it is 1.02 mV against 2 mV. The extracted comparator's weight over supply was not swept.
+       (trim bench, extracted comparator, CI run of commit 78e5115) is 7.34 mV; with the schematic's
+       step and weight, half a step plus 7.8% of it would be 1.02 mV, an estimate only: the drawn
+       comparator's step in the macro is larger, its weight over supply was not swept, and the trim
+       bench measured at most 1.09 mV after trim at 70 C.
    * - C1
      - +452 mV at typical: decision 2's flag misses the decision clock by a setup race that buffers
        cannot close, so decision 3 sees the same residue and the code is wrong.

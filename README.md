@@ -50,7 +50,7 @@ The whole ADC is simulated with every block as transistors: the comparator from 
 | Comparator area (um2) | | 3,429.0 | | | layout | CI, comparator sign-off |
 | Sampling switch on-resistance spread, 0.3 to 1.5 V (kOhm) | 0.6 at slow (plan) | 0.015 | 0.028 | 0.024 | schematic | tgate bench |
 
-Both sign-off configurations end SIGNOFF PASS: signoff/adc.toml meets every row at every corner, and the drawn comparator is DRC clean in both decks, matches its schematic and meets its energy and self-trigger rows at typical, slow and fast (signoff/comparator.toml). All five planted faults are caught: the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair (row energy_decisions) and detection gate (row energy_ratio), and the drawn latch gates. At the three crossing corners the energy ratio and the self-trigger window hold as well (crossing corners document). The project's own open items are the bootstrapped switch's device voltage at fast, the simulation cost and the CI time, listed with their best figures and attempts in signoff/pending. The CI figures come from `.ci/run` on a clean clone of commit 4290b80, with an empty HOME: CI run took 2280 s on 8 cores, and both configurations ended SIGNOFF PASS. Later commits change documents and signoff/pending only.
+Both sign-off configurations end SIGNOFF PASS: signoff/adc.toml meets every row at every corner, and the drawn comparator is DRC clean in both decks, matches its schematic and meets its energy and self-trigger rows at typical, slow and fast (signoff/comparator.toml). All five planted faults are caught: the logic's redundancy weight, the array's unit count, the comparator's crossed forced pair (row energy_decisions) and detection gate (row energy_ratio), and the drawn latch gates. At the three crossing corners the energy ratio and the self-trigger window hold as well (crossing corners document). The project's own open items are the bootstrapped switch's device voltage at fast, the simulation cost and the CI time, listed with their best figures and attempts in signoff/pending. The comparator's latch nodes are precharged to vdd and float during a decision, and the start and fire edges lift them above vdd, so the latch's n-channel devices and its first output stage see more than 1.98 V at 1.8 V and above. The CI figures come from `.ci/run` on a clean clone of commit 4290b80, with an empty HOME: CI run took 2280 s on 8 cores, and both configurations ended SIGNOFF PASS. Later commits change documents, signoff/pending and text notes in the comparator schematic only; its netlist is unchanged.
 
 Every whole-ADC deck sets `.option chgtol=3e-16`, because the default charge tolerance of ngspice's error control lies above the 3 to 6 fC that a logic net or a latch node moves, and latches then switched inside one accepted time step (design failure note on the charge tolerance). With it the capture deck gave the same decisions at 0.5, 1 and 2 ns caps, and under SPARSE and with device bypass off in runs at the neighbouring tolerances of 1e-16 and 1e-15 (simulation-cost note).
 
@@ -102,7 +102,7 @@ Both commands install the pinned Python packages of requirements.txt first. `mak
 | dout9 to dout0 | output | offset-binary code, mid-rise, updated when done rises |
 | done | output | rises when dout is valid, falls at the next rising clk |
 
-The sampling switches charge their boost capacitors in each hold phase, so the first conversion after power-up is not valid. The benches clock once before their first sample for this reason. After power-down the boost capacitors have leaked at most partly, and the first conversion one clock after release is within the wake row's limit.
+The sampling switches charge their boost capacitors in each hold phase, so the first conversion after power-up is not valid. The benches clock once before their first sample for this reason. After power-down the boost capacitors have leaked at most partly, and the first conversion one clock after release is within the wake row's limit. Discard the conversion that starts within 1 us of pd falling: its code is not valid.
 
 ## Open items
 

@@ -70,17 +70,17 @@ The energy bench below is the comparator sign-off's (`signoff sim signoff/compar
 | Low-noise decision at 0.5 mV, from start, extracted (ns) | 17.3 | 29.1 | 14.6 | energy |
 | Preamplifier energy ratio, schematic | 0.155 | 0.150 | | energy ledger |
 | Low-noise input noise at 70 C, estimate, extracted (mV rms) | | 0.104 | | noise |
-| Trim weight at 27 C, 1.8 V (mV a code) | 0.895 | | | comparator trim sweep |
-| Trim steps over all 31 codes (mV) | 0.879 to 0.916, monotonic | | | comparator trim sweep |
-| Trim range, codes 0 and 31 (mV) | +14.32, -13.41 | | | comparator trim sweep |
-| Trim weight at 0 C, 70 C against 27 C | +2.3%, -2.2% | | | comparator trim sweep |
-| Trim weight at 1.62 V, 1.98 V against 1.8 V | +7.8%, -6.7% | | | comparator trim sweep |
+| Trim weight at 27 C, 1.8 V, schematic (mV a code) | 0.895 | | | comparator trim sweep |
+| Trim steps over all 31 codes, schematic (mV) | 0.879 to 0.916, monotonic | | | comparator trim sweep |
+| Trim range, codes 0 and 31, schematic (mV) | +14.32, -13.41 | | | comparator trim sweep |
+| Trim weight at 0 C, 70 C against 27 C, schematic | +2.3%, -2.2% | | | comparator trim sweep |
+| Trim weight at 1.62 V, 1.98 V against 1.8 V, schematic | +7.8%, -6.7% | | | comparator trim sweep |
 | Offset after +300 mV and after -300 mV, 3 ns reset (mV) | -0.20, +0.19 | | | comparator offset after a decision |
 | Input capacitance in reset, top plate at 0.6, 0.9, 1.2 V (fF) | 20.7, 21.0, 26.6 | | | comparator input capacitance |
 | Power at 1 MS/s, FIA and latch, schematic (uW) | 16.8 | | | comparator conversion |
 | Power at 1 MS/s, FIA and latch, extracted (uW) | 28.0 (8.6 pJ from vdd_fia, 19.3 pJ from vdd) | | | comparator conversion with the extracted netlist |
 
-The largest untrimmed low-noise offset of the 16 samples is 7.34 mV, so the trim's error over supply is at most half a step (0.45 mV) plus 7.8% of 7.34 mV (0.57 mV), 1.02 mV against the 2 mV of the specification. The extracted comparator's weight over supply was not swept.
+The trim rows above are the schematic's in its block testbench, which drives vmid from a 0.9 V source and ln_en and trig at fixed times. The drawn comparator's step in the macro is larger, and no project bench reports it, so the code is taken from the shorted-input search (trim bench), never computed from a measured offset and the step. The drawn comparator's weight over supply and temperature was not swept; the measured bound is the trim bench's below, at most 1.09 mV after trim.
 
 Offsets and self-trigger levels of the 16 fixed-seed samples, trimmed at typical, 27 C and 1.8 V and re-measured at 0 and 70 C, with the extracted comparator (`signoff sim signoff/adc.toml trim --corner typical --samples 16 --at temp=0`, and the same at temp=70):
 
@@ -149,6 +149,7 @@ Three deliberate slips are planted, each as a patch that the sign-off applies to
 
 ## Open items
 
+- The latch nodes are precharged to vdd and float during a decision, and the start and fire edges lift them above vdd, so the latch's n-channel devices and its first output stage see more than 1.98 V at 1.8 V and above. No bench of the project measures these nodes' voltage.
 - The latch and control logic take about 19.3 pJ a conversion from vdd when extracted, against about 9 pJ on the schematic, mostly the wiring of fire, reset, reset_b and the control nets, so the comparator's extracted power at 1 MS/s (28.0 uW) is not below the 27.6 uW of the drawn comparator before the redesign, although the FIA's part fell from 10.5 to 8.6 pJ. The vdd part rose from 18.6 to 19.3 pJ with the changes to the run and reset gates.
 - A larger part of a 60 mV or 100 mV decision's energy goes to Cr1 when extracted than on the schematic, because the outputs' wiring halves the low-power gain. Narrower output wiring would let Cr1 shrink.
 - Each detection device pulls its sense node down only to the other output's level, near vmid, so the detection NAND works from a low of about 1 V. With the reservoir now connected after the reset, 60 mV fires at least 1.47 ns before ln_en at every corner and crossing, but a detection stage with a full low level would leave more margin.

@@ -10,7 +10,7 @@ westfold-sar is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 for m
 | vref | input | 1.2 V reference, the arrays' high level; its current counts in the power figure |
 | vinp, vinn | analog input | 2.4·Ct/(Ct+Cp) Vpp differential full scale around 0.9 V, where Cp is the top plate's parasitic |
 | clk | input | 1 MHz, 30% duty; high tracks, the falling edge holds the input and starts a conversion |
-| pd | input | high powers down: no static current, logic held in reset, clock gated at the input |
+| pd | input | high powers down: no static current, logic held in reset, clock gated at the input; discard the conversion that starts within 1 us of pd falling, as its code is not valid |
 | trim4 to trim0 | input | comparator offset trim, offset binary, code 16 in the middle |
 | dout9 to dout0 | output | offset-binary code, mid-rise (512 for inputs from 0 to +1 LSB) |
 | done | output | rises when dout is valid, falls at the next rising clk |
@@ -25,7 +25,7 @@ While clk is high, the sampling switches connect the inputs to the top plates, e
 
 A 100 mV decision, self-fired in low-power mode, takes 3.6, 5.0 and 9.1 ns from the request to valid at fast, typical and slow, and a 0.5 mV one in low-noise mode 14.6, 17.3 and 29.1 ns (energy bench, extracted comparator, CI run of commit 78e5115). With the settling delay and the comparator's reset, the slowest conversion fits inside the 700 ns of clk low at the slow corner: the model bench's worst conversion there spends 292 ns in the comparator, and the convert bench at slow converts every sample. done rises at the end of the conversion together with the new dout, so sample dout at the next rising clk or later rather than on done's own edge.
 
-The sampling switches charge their boost capacitors during each hold phase, so the first conversion after power-up is not valid: clock the macro once before the first sample. After power-down the bias of the delay generator and the boost charge come back within the first clock, and the first conversion 1 us after pd falls is within the wake row's limit.
+The sampling switches charge their boost capacitors during each hold phase, so the first conversion after power-up is not valid: clock the macro once before the first sample. After power-down the bias of the delay generator and the boost charge come back within the first clock, and the first conversion 1 us after pd falls is within the wake row's limit. Discard the conversion that starts within 1 us of pd falling: its code is not valid.
 
 No block has a feedback amplifier or a self-biased loop. The comparator is a clocked dynamic circuit, the delay generator's biases are poly resistors into diode-connected nfets and a replica stack of a diode-connected pfet over a diode-connected nfet, with no loop around any of them, the sampling switches are bootstrapped by switched capacitors, and the arrays are driven by inverters. No stability or start-up run therefore applies; the wake row shows the bias coming back after power-down.
 
@@ -33,7 +33,7 @@ The top-plate parasitic Cp is sampled with the input but takes no part in the ar
 
 ## Trim
 
-The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes, and each code moves the low-noise offset by about 0.895 mV (steps of 0.879 to 0.916 mV, monotonic) over a range of +14.32 to -13.41 mV (comparator trim sweep on the present schematic, `python3 comparator_trim.py` in benches/blocks). It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
+The trim is set at typical process, 27 C and 1.8 V from shorted-input decisions, as a tester would read its codes: take the code from that search, never compute it from a measured offset and the step. On the schematic in its block testbench, each code moves the low-noise offset by about 0.895 mV (steps of 0.879 to 0.916 mV, monotonic) over a range of +14.32 to -13.41 mV (comparator trim sweep, `python3 comparator_trim.py` in benches/blocks). The drawn comparator's step in the macro is larger than the schematic's, and no project bench has measured it. It acts in low-noise mode only, so the low-power offset is the untrimmed one, and it must stay inside the 37.5 mV redundancy range.
 
 ## Performance
 
@@ -77,7 +77,7 @@ Sixteen fixed-seed mismatch samples at typical, trimmed at 27 C and 1.8 V, re-me
 
 The low-power offset is the middle of the two self-trigger levels, and it stays well inside the redundancy.
 
-The trim weight rises by 7.8% at 1.62 V and falls by 6.7% at 1.98 V against 1.8 V, and moves by +2.3% and -2.2% at 0 and 70 C (comparator trim sweep of the present schematic). The largest correction of the 16 samples, 7.34 mV, therefore drifts by at most 0.57 mV over supply, and with half a step the trimmed offset stays within 1.02 mV. The sweep simulates the schematic; the extracted comparator's weight over supply was not swept.
+On the schematic in its block testbench, the trim weight rises by 7.8% at 1.62 V and falls by 6.7% at 1.98 V against 1.8 V, and moves by +2.3% and -2.2% at 0 and 70 C (comparator trim sweep). The drawn comparator's weight in the macro was not swept over supply or temperature; the measured bound is the trim bench's, 1.09 mV after trim at 70 C.
 
 ![Offset against trim code](plots/trim_offset.png)
 
@@ -114,4 +114,4 @@ The plots are written by `python3 scripts/plot_datasheet.py build/signoff/adc/sp
 
 ## Open items
 
-Every row of the specification is met at typical, slow and fast. The comparator's extracted power at 1 MS/s, 28.0 uW, is not lower than before its redesign (27.6 uW): the FIA's part fell, but the latch and control logic, with their wiring, take 19.3 pJ a conversion from vdd. The bootstrapped switch's gate reaches 2.02 V over its channel for under 1 ns at each rising en at fast, above the 1.98 V that its devices may see, and the simulation cost and the CI time are above plan. signoff/pending lists these with their best figures and the attempts made.
+Every row of the specification is met at typical, slow and fast. The comparator's extracted power at 1 MS/s, 28.0 uW, is not lower than before its redesign (27.6 uW): the FIA's part fell, but the latch and control logic, with their wiring, take 19.3 pJ a conversion from vdd. The bootstrapped switch's gate reaches 2.02 V over its channel for under 1 ns at each rising en at fast, above the 1.98 V that its devices may see. The comparator's latch nodes are precharged to vdd and float during a decision, and the start and fire edges lift them above vdd, so the latch's n-channel devices and its first output stage see more than 1.98 V at 1.8 V and above; no bench of the project measures these nodes' voltage. The simulation cost and the CI time are above plan. signoff/pending lists the switch's device voltage, the comparator's power, the simulation cost and the CI time with their best figures and the attempts made.
